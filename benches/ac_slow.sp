@@ -1,0 +1,4 @@
+* pigota open-loop AC, slow mode
+.param fast=0
+.include ac_open.inc
+.end

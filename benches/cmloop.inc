@@ -1,0 +1,58 @@
+* ----------------------------------------------------------------------------
+* cmloop.inc  Common-mode loop gain, Middlebrook double injection
+* ----------------------------------------------------------------------------
+.include ../spice/pigota_core.spice
+.include ../spice/pigota_bias.spice
+.param vctl_fast={fast*vdd} vctl_slow={(1-fast)*vdd}
+
+* ---- supplies and references ------------------------------------------------
+VDD    VDD   0     {vdd}
+VSS    VSS   0     0
+VOCM   VOCM  0     0.6
+IREF   VDD   IREF  10u
+VBF    BF    0     {vctl_fast}
+VCS    CS    0     {vctl_slow}
+
+* ---- inputs held at 0.6 V through the kit resistor --------------------------
+VSP    SP    0     0.6
+XRSP   SP    INP   VSS   rppd w=1u l=3.6u
+XRSN   SP    INN   VSS   rppd w=1u l=3.6u
+
+* ---- the IP with its loop opened between CMS and CMI ------------------------
+XCORE  VDD VSS INP INN OUTP OUTN VOCM CMS CMI IB1 IB2 IB3 CS  pigota_core
+XBIAS  VDD VSS IREF BF IB1 IB2 IB3                          pigota_bias
+VINJ   CMI   CMS   dc 0 ac 1
+IINJ   0     CMS   dc 0 ac 0
+
+* ---- loads: SAR DAC and the gain-of-2 network -------------------------------
+XCLP   OUTP  VSS   cap_cmim w=31.6u l=31.6u
+XCLN   OUTN  VSS   cap_cmim w=31.6u l=31.6u
+XCFP   OUTP  AP    cap_cmim w=18.2u l=18.2u
+XCFN   OUTN  AN    cap_cmim w=18.2u l=18.2u
+XCSP1  AP    VSS   cap_cmim w=18.2u l=18.2u
+XCSP2  AP    VSS   cap_cmim w=18.2u l=18.2u
+XCSN1  AN    VSS   cap_cmim w=18.2u l=18.2u
+XCSN2  AN    VSS   cap_cmim w=18.2u l=18.2u
+XRSTP  AP    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+XRSTN  AN    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+
+.control
+save v(cms) v(cmi) i(vinj)
+ac dec 40 1k 10g
+let tv = -v(cms) / v(cmi)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 1k 10g
+let ib = -i(vinj)
+let ia = 1 + i(vinj)
+let ti = ia / ib
+let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let tdb = db(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac gain_db find tdb at=10k
+meas ac ugb_hz  when tdb=0
+meas ac ph_ugb  find tph when tdb=0
+let ugb_mhz = ugb_hz / 1e6
+let pm_deg  = 180 + ph_ugb
+print ugb_mhz pm_deg
+.endc

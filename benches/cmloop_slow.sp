@@ -1,0 +1,4 @@
+* pigota common-mode loop, slow mode
+.param fast=0
+.include cmloop.inc
+.end

@@ -1,0 +1,72 @@
+// ----------------------------------------------------------------------------
+// pigota_ctrl.sv  OTA mode sequencer, fast and slow
+// ----------------------------------------------------------------------------
+
+module pigota_ctrl (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic mode,
+    output logic bias_fast,
+    output logic cc_slow,
+    output logic ready
+);
+
+    localparam logic [2:0] OVERLAP_LAST = 3'd3;  // 4 clocks in (1,1)
+    localparam logic [2:0] SETTLE_LAST  = 3'd5;  // 6 clocks to ready
+
+    logic       mode_meta;
+    logic       mode_sync;
+    logic       target_fast;
+    logic [2:0] count;
+
+    // ---- mode synchroniser ----
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mode_meta <= 1'b0;
+            mode_sync <= 1'b0;
+        end else begin
+            mode_meta <= mode;
+            mode_sync <= mode_meta;
+        end
+    end
+
+    // ---- sequencer ----
+
+    // Every request passes through (1,1): the control that the new mode
+    // needs is raised first, and the other one is dropped only after the
+    // overlap count. A request during the overlap restarts the count.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            target_fast <= 1'b0;
+            bias_fast   <= 1'b0;
+            cc_slow     <= 1'b1;
+            ready       <= 1'b0;
+            count       <= 3'd0;
+        end else if (mode_sync != target_fast) begin
+            target_fast <= mode_sync;
+            ready       <= 1'b0;
+            count       <= 3'd0;
+            if (mode_sync)
+                bias_fast <= 1'b1;
+            else
+                cc_slow <= 1'b1;
+        end else if (bias_fast && cc_slow) begin
+            if (count == OVERLAP_LAST) begin
+                count <= 3'd0;
+                if (target_fast)
+                    cc_slow <= 1'b0;
+                else
+                    bias_fast <= 1'b0;
+            end else begin
+                count <= count + 3'd1;
+            end
+        end else if (!ready) begin
+            if (count == SETTLE_LAST)
+                ready <= 1'b1;
+            else
+                count <= count + 3'd1;
+        end
+    end
+
+endmodule

@@ -1,0 +1,289 @@
+# ----------------------------------------------------------------------------
+# retarget.py  interpolating retargeting loop and ngspice log reader
+# ----------------------------------------------------------------------------
+"""Iterative device sizing with multivariate interpolation after Kuo, Chen
+and Parng, "An Automatic Synthesizer for CMOS Operational Amplifiers",
+section 5 and Figs. 4 and 5.
+"""
+
+import csv
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+CONDITION_LIMIT = 1e8        # column-scaled matrix, above this the fit is singular
+REPEAT_TOLERANCE = 1e-6      # relative, per component
+RANDOM_RANGE = (0.8, 1.5)    # times spec
+
+
+# ----------------------------------------------------------------------------
+# Monomial basis
+# ----------------------------------------------------------------------------
+
+def exponents(count, variables):
+    """Exponent tuples (N1, ..., Np) of the first count basis functions.
+
+    The order follows Partial_Sum in Fig. 4: total degree G ascending, then
+    Np outermost down to N2 innermost, each counting up, with N1 taking the rest.
+    """
+    result = []
+    degree = 0
+    while len(result) < count:
+        result.extend(_degree_block(degree, variables))
+        degree += 1
+    return result[:count]
+
+
+def _degree_block(degree, variables):
+    if variables == 1:
+        return [(degree,)]
+    block = []
+    for last in range(degree + 1):
+        for head in _degree_block(degree - last, variables - 1):
+            block.append(head + (last,))
+    return block
+
+
+def basis_matrix(points, powers):
+    points = numpy.asarray(points, dtype=float)
+    return numpy.array([[numpy.prod(row ** numpy.array(power)) for power in powers]
+                        for row in points])
+
+
+# ----------------------------------------------------------------------------
+# Interpolation
+# ----------------------------------------------------------------------------
+
+def interpolate(normalized_performance, normalized_target, aim=1.0):
+    """Fit F_Mj through every point (Eq. 13) and return F_Mj(aim, ..., aim).
+
+    The monomials are taken in K - 1 rather than K. The order is graded, so
+    both bases span the same space and give the same interpolant, but the
+    shifted one stays well conditioned as the points close in on 1.
+    Returns None when the matrix is singular.
+    """
+    shifted = numpy.asarray(normalized_performance, dtype=float) - 1.0
+    count, variables = shifted.shape
+    powers = exponents(count, variables)
+    matrix = basis_matrix(shifted, powers)
+
+    scale = numpy.abs(matrix).max(axis=0)
+    if numpy.any(scale == 0.0) or numpy.linalg.cond(matrix / scale) > CONDITION_LIMIT:
+        return None
+
+    coefficients = numpy.linalg.solve(matrix, numpy.asarray(normalized_target, dtype=float))
+    return float(basis_matrix([[aim - 1.0] * variables], powers)[0] @ coefficients)
+
+
+# ----------------------------------------------------------------------------
+# Retargeting loop
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Outcome:
+    converged: bool
+    iterations: int
+    target: dict
+    performance: dict
+    sizes: object
+    history: list = field(default_factory=list)
+
+
+def meets(performance, spec):
+    return all(performance[name] >= spec[name] for name in spec)
+
+
+def lowest_ratio(performance, spec):
+    return min(performance[name] / spec[name] for name in spec)
+
+
+def retarget(spec, size, evaluate, seed, max_iterations, history_path, margin=0.01):
+    """Run the Fig. 5 loop until every figure reaches its minimum in spec.
+
+    Eq. 14 is evaluated at 1 + margin rather than 1. A fit aimed exactly at
+    spec lands just short about half the time and then can only repeat.
+    Past points are dropped oldest first while the fit is singular. A target
+    that repeats an earlier one or has a component <= 0 is replaced by a
+    random one, uniform in RANDOM_RANGE times spec per component.
+    """
+    names = list(spec)
+    reference = numpy.array([float(spec[name]) for name in names])
+    if numpy.any(reference <= 0.0) or not numpy.all(numpy.isfinite(reference)):
+        raise ValueError(f"spec must be positive and finite: {spec}")
+    if max_iterations < 1:
+        raise ValueError("max_iterations must be at least 1")
+
+    generator = numpy.random.default_rng(seed)
+    targets, performances, tried = [], [], []
+    history, best = [], None
+    target, flag = reference.copy(), "start"
+
+    with open(history_path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["iteration"] + [f"target_{n}" for n in names]
+                        + [f"performance_{n}" for n in names] + ["sizes", "flag"])
+
+        for iteration in range(1, max_iterations + 1):
+
+            # size and simulate
+            target_dict = dict(zip(names, target.tolist()))
+            sizes = size(target_dict)
+            performance = evaluate(sizes)
+            measured = numpy.array([float(performance[name]) for name in names])
+            if not numpy.all(numpy.isfinite(measured)):
+                raise ValueError(f"iteration {iteration}: non-finite performance {performance}")
+
+            # record
+            row = {"iteration": iteration, "target": target_dict,
+                   "performance": dict(zip(names, measured.tolist())),
+                   "sizes": sizes, "flag": flag}
+            history.append(row)
+            writer.writerow([iteration] + target.tolist() + measured.tolist()
+                            + [summary(sizes), flag])
+            stream.flush()
+
+            if best is None or lowest_ratio(row["performance"], spec) > lowest_ratio(
+                    best["performance"], spec):
+                best = row
+            if meets(row["performance"], spec):
+                return Outcome(True, iteration, best["target"], best["performance"],
+                               best["sizes"], history)
+
+            # next target
+            tried.append(target)
+            targets.append(target / reference)
+            performances.append(measured / reference)
+            target, flag = _next_target(targets, performances, tried, reference,
+                                         generator, 1.0 + margin)
+
+    return Outcome(False, max_iterations, best["target"], best["performance"],
+                   best["sizes"], history)
+
+
+def _next_target(targets, performances, tried, reference, generator, aim):
+    dropped = 0
+    while True:
+        estimate = [interpolate(performances, [t[j] for t in targets], aim)
+                    for j in range(len(reference))]
+        if all(value is not None for value in estimate):
+            break
+        del targets[0], performances[0]
+        dropped += 1
+
+    target = numpy.array(estimate) * reference
+    flag = f"fit dropped {dropped}" if dropped else "fit"
+
+    if not numpy.all(numpy.isfinite(target)) or numpy.any(target <= 0.0):
+        return _random_target(reference, generator), flag + " random unreasonable"
+    if any(numpy.all(numpy.abs(target - old) <= REPEAT_TOLERANCE * numpy.abs(old)) for old in tried):
+        return _random_target(reference, generator), flag + " random repeat"
+    return target, flag
+
+
+def _random_target(reference, generator):
+    return reference * generator.uniform(*RANDOM_RANGE, size=len(reference))
+
+
+def summary(sizes):
+    if isinstance(sizes, dict):
+        return " ".join(f"{key}={_format(value)}" for key, value in sizes.items())
+    return str(sizes)
+
+
+def _format(value):
+    return f"{value:.6g}" if isinstance(value, (int, float)) else str(value)
+
+
+# ----------------------------------------------------------------------------
+# ngspice log reader
+# ----------------------------------------------------------------------------
+
+class LogError(RuntimeError):
+    pass
+
+
+FAILURE = re.compile(r"\berror\b|\bfailed\b|\baborted\b|timestep too small", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(.*)$")
+
+
+def read_figures(path, names):
+    """Named figures from an ngspice log file, see parse_figures."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogError(f"{path}: log missing")
+    return parse_figures(path.read_text(errors="replace"), names, source=str(path))
+
+
+def parse_figures(text, names, source="log"):
+    """Values of "name = number" lines, with any trailing "at= ..." ignored.
+
+    Raises LogError on an empty log, any error or failure line, and a named
+    figure that is absent, repeated, unparsable or not finite.
+    """
+    if not text.strip():
+        raise LogError(f"{source}: log empty")
+
+    for number, line in enumerate(text.splitlines(), 1):
+        if FAILURE.search(line):
+            raise LogError(f"{source}:{number}: ngspice reports: {line.strip()}")
+
+    wanted = {name.lower(): name for name in names}
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = ASSIGNMENT.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name = wanted[match.group(1).lower()]
+        if name in figures:
+            raise LogError(f"{source}:{number}: {name} given twice")
+
+        fields = match.group(2).split()
+        try:
+            value = float(fields[0])
+        except (IndexError, ValueError):
+            raise LogError(f"{source}:{number}: {name} is not a number: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise LogError(f"{source}:{number}: {name} is not finite: {line.strip()}")
+        figures[name] = value
+
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise LogError(f"{source}: figures missing: {', '.join(missing)}")
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Worst case over corners
+# ----------------------------------------------------------------------------
+
+def worst(results, senses):
+    """Per figure, the worst value over corners and the corner that gave it.
+
+    senses maps each figure to "min" (a minimum, worst is lowest) or "max"
+    (a maximum, worst is highest). Ties go to the first corner name in sort
+    order, so the answer does not depend on the order of results.
+    """
+    if not results:
+        raise ValueError("no corners")
+
+    picks = {}
+    for figure, sense in senses.items():
+        if sense not in ("min", "max"):
+            raise ValueError(f"{figure}: sense must be min or max, not {sense!r}")
+        sign = 1.0 if sense == "min" else -1.0
+
+        candidates = []
+        for corner in sorted(results):
+            if figure not in results[corner]:
+                raise KeyError(f"{figure} missing in corner {corner}")
+            value = float(results[corner][figure])
+            if not math.isfinite(value):
+                raise ValueError(f"{figure} not finite in corner {corner}")
+            candidates.append((sign * value, corner, value))
+
+        _, corner, value = min(candidates, key=lambda item: item[0])
+        picks[figure] = (value, corner)
+    return picks

@@ -1,0 +1,51 @@
+* ----------------------------------------------------------------------------
+* pigota_amp.spice  Cascoded first stage, Miller second stage
+* ----------------------------------------------------------------------------
+.subckt pigota_amp VDD VSS INP INN XP XN OUTP OUTN VCMFB IB1 IB2
+
+* ---- stage-1 bias from IB1 (10 uA fast, 2 uA slow) -------------------------
+* tail is 7 IB1 units, every bias branch one unit
+XDT    IB1   IB1   VSS   VSS  sg13_lv_nmos w={2*wf_tail}  l={l_tail} ng=2
+XM5    TAIL  IB1   VSS   VSS  sg13_lv_nmos w={14*wf_tail} l={l_tail} ng=14
+
+* load diode, 2 fingers like the fixed part of each load
+XNB1   VBP   IB1   VSS   VSS  sg13_lv_nmos w={2*wf_tail}  l={l_tail} ng=2
+XPB1   VBP   VBP   VDD   VDD  sg13_lv_pmos w={2*wf_load}  l={l_load} ng=2
+
+* PMOS cascode bias: load replica under a narrow cascode diode. The diode
+* runs at about four times the cascode's density, so the loads keep one
+* extra overdrive of VSD in both modes.
+XNB2   VBPC  IB1   VSS   VSS  sg13_lv_nmos w={2*wf_tail}  l={l_tail} ng=2
+XPBL   QP    VBP   VDD   VDD  sg13_lv_pmos w={2*wf_load}  l={l_load} ng=2
+XPBC   VBPC  VBPC  QP    VDD  sg13_lv_pmos w=1u l={l_pcas} ng=1
+
+* NMOS cascode bias: a narrow cascode replica stands on the tail node, so
+* the pair keeps its VDS wherever the input common mode puts the tail. Its
+* unit of current returns through M5, which has one unit more.
+XPN1   VBNC  VBP   VDD   VDD  sg13_lv_pmos w={2*wf_load}  l={l_load} ng=2
+XNNA   VBNC  VBNC  TAIL  VSS  sg13_lv_nmos w={w_bnc}   l={l_ncas} ng=1
+
+* ---- stage 1 ----------------------------------------------------------------
+XM1    D1    INP   TAIL  VSS  sg13_lv_nmos w={ng_pair*wf_pair} l={l_pair} ng={ng_pair}
+XM2    D2    INN   TAIL  VSS  sg13_lv_nmos w={ng_pair*wf_pair} l={l_pair} ng={ng_pair}
+XM1C   XP    VBNC  D1    VSS  sg13_lv_nmos w={ng_ncas*wf_ncas} l={l_ncas} ng={ng_ncas}
+XM2C   XN    VBNC  D2    VSS  sg13_lv_nmos w={ng_ncas*wf_ncas} l={l_ncas} ng={ng_ncas}
+
+* split loads: 2 fixed fingers on VBP, 4 common-mode fingers on VCMFB. The
+* fixed part is kept under half because its lower VSD against the diode
+* already makes it run about 20 % rich.
+XM3F   S3    VBP   VDD   VDD  sg13_lv_pmos w={2*wf_load} l={l_load} ng=2
+XM3M   S3    VCMFB VDD   VDD  sg13_lv_pmos w={4*wf_load} l={l_load} ng=4
+XM4F   S4    VBP   VDD   VDD  sg13_lv_pmos w={2*wf_load} l={l_load} ng=2
+XM4M   S4    VCMFB VDD   VDD  sg13_lv_pmos w={4*wf_load} l={l_load} ng=4
+XM3C   XP    VBPC  S3    VDD  sg13_lv_pmos w={ng_pcas*wf_pcas} l={l_pcas} ng={ng_pcas}
+XM4C   XN    VBPC  S4    VDD  sg13_lv_pmos w={ng_pcas*wf_pcas} l={l_pcas} ng={ng_pcas}
+
+* ---- stage 2, IB2 (24 uA fast, 4 uA slow) -----------------------------------
+* each sink is 23 fingers against 2 in the diode
+XDS    IB2   IB2   VSS   VSS  sg13_lv_nmos w={2*wf_m7}  l={l_m7} ng=2
+XM6    OUTP  XP    VDD   VDD  sg13_lv_pmos w={ng_m6*wf_m6} l={l_m6} ng={ng_m6}
+XM7    OUTP  IB2   VSS   VSS  sg13_lv_nmos w={23*wf_m7} l={l_m7} ng=23
+XM8    OUTN  XN    VDD   VDD  sg13_lv_pmos w={ng_m6*wf_m6} l={l_m6} ng={ng_m6}
+XM9    OUTN  IB2   VSS   VSS  sg13_lv_nmos w={23*wf_m7} l={l_m7} ng=23
+.ends pigota_amp

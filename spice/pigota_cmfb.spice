@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* pigota_cmfb.spice  Output common-mode sense and error amplifier
+* ----------------------------------------------------------------------------
+.subckt pigota_cmfb VDD VSS OUTP OUTN VOCM CMS CMI VCMFB IB3
+
+* ---- sense divider ----------------------------------------------------------
+* four 27 um rhigh segments a leg, about 320 kohm nominal, so a leg stays
+* above 200 kohm at the bcs corner and 85 C
+XRP1   OUTP  SP1   VSS  rhigh w=0.5u l=27u
+XRP2   SP1   SP2   VSS  rhigh w=0.5u l=27u
+XRP3   SP2   SP3   VSS  rhigh w=0.5u l=27u
+XRP4   SP3   CMS   VSS  rhigh w=0.5u l=27u
+XRN1   OUTN  SN1   VSS  rhigh w=0.5u l=27u
+XRN2   SN1   SN2   VSS  rhigh w=0.5u l=27u
+XRN3   SN2   SN3   VSS  rhigh w=0.5u l=27u
+XRN4   SN3   CMS   VSS  rhigh w=0.5u l=27u
+
+* equal shunts keep the sense flat in frequency
+XCP    OUTP  CMS   cap_cmim w=7u l=7u
+XCN    OUTN  CMS   cap_cmim w=7u l=7u
+
+* ---- error amplifier --------------------------------------------------------
+* tail is 3.5 IB3 units (35 uA fast, 7 uA slow), which balances the loads
+* with CMI on VOCM
+XDE    IB3   IB3   VSS  VSS  sg13_lv_nmos w=4u  l=1u ng=2
+XME5   ETAIL IB3   VSS  VSS  sg13_lv_nmos w=14u l=1u ng=7
+XME1   VCMFB CMI   ETAIL VSS sg13_lv_nmos w=4u  l=0.5u ng=2
+XME2   EREF  VOCM  ETAIL VSS sg13_lv_nmos w=4u  l=0.5u ng=2
+
+* both loads are diodes, so the sense-side current follows CMI both ways
+XME3   VCMFB VCMFB VDD  VDD  sg13_lv_pmos w={4*wf_load} l={l_load} ng=4
+XME4   EREF  EREF  VDD  VDD  sg13_lv_pmos w={4*wf_load} l={l_load} ng=4
+.ends pigota_cmfb

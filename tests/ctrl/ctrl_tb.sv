@@ -1,0 +1,273 @@
+// ----------------------------------------------------------------------------
+// ctrl_tb.sv  pigota_ctrl against its reference model
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module ctrl_tb;
+
+    localparam real    PERIOD      = 50.0;   // 20 MHz
+    localparam integer OVERLAP     = 4;
+    localparam integer SETTLE      = 6;
+    localparam integer RANDOM_RUNS = 4000;
+    localparam integer SHOW_LIMIT  = 10;
+
+    logic clk   = 1'b0;
+    logic rst_n = 1'b0;
+    logic mode  = 1'b0;
+    logic bias_fast;
+    logic cc_slow;
+    logic ready;
+
+    integer seed        = 20240611;
+    integer cycles      = 0;
+    integer mismatches  = 0;
+    integer zero_states = 0;
+
+    pigota_ctrl dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .mode      (mode),
+        .bias_fast (bias_fast),
+        .cc_slow   (cc_slow),
+        .ready     (ready)
+    );
+
+    always #(PERIOD / 2.0) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Reference model
+    // ------------------------------------------------------------------------
+    // The model keeps the cycle numbers of the last request and of the last
+    // step, and derives the outputs from their age.
+
+    integer edge_count;
+    integer request_edge;
+    integer step_edge;
+    bit     sample_first;
+    bit     sample_second;
+    bit     heading_fast;
+    bit     overlapping;
+    bit     model_bias_fast;
+    bit     model_cc_slow;
+    bit     model_ready;
+
+    integer turnarounds   = 0;
+    integer fast_arrivals = 0;
+    integer slow_arrivals = 0;
+    integer reset_entries = 0;
+
+    task automatic model_reset();
+        sample_first    = 1'b0;
+        sample_second   = 1'b0;
+        heading_fast    = 1'b0;
+        overlapping     = 1'b0;
+        model_bias_fast = 1'b0;
+        model_cc_slow   = 1'b1;
+        model_ready     = 1'b0;
+        step_edge       = edge_count;
+        request_edge    = edge_count;
+    endtask
+
+    task automatic model_clock();
+        bit wanted_fast;
+
+        edge_count    = edge_count + 1;
+        wanted_fast   = sample_second;
+        sample_second = sample_first;
+        sample_first  = mode;
+
+        if (wanted_fast != heading_fast) begin
+            if (overlapping)
+                turnarounds = turnarounds + 1;
+            heading_fast    = wanted_fast;
+            overlapping     = 1'b1;
+            request_edge    = edge_count;
+            model_bias_fast = 1'b1;
+            model_cc_slow   = 1'b1;
+            model_ready     = 1'b0;
+        end else if (overlapping) begin
+            if (edge_count - request_edge == OVERLAP) begin
+                overlapping     = 1'b0;
+                step_edge       = edge_count;
+                model_bias_fast = heading_fast;
+                model_cc_slow   = !heading_fast;
+                if (heading_fast)
+                    fast_arrivals = fast_arrivals + 1;
+                else
+                    slow_arrivals = slow_arrivals + 1;
+            end
+        end else if (edge_count - step_edge == SETTLE) begin
+            model_ready = 1'b1;
+        end
+    endtask
+
+    initial begin
+        edge_count = 0;
+        model_reset();
+    end
+
+    always @(negedge rst_n) begin
+        reset_entries = reset_entries + 1;
+        model_reset();
+    end
+
+    always @(posedge clk) begin
+        if (rst_n)
+            model_clock();
+        else
+            model_reset();
+    end
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+
+    always @(negedge clk) begin
+        cycles = cycles + 1;
+        if ({bias_fast, cc_slow, ready} !== {model_bias_fast, model_cc_slow, model_ready}) begin
+            mismatches = mismatches + 1;
+            if (mismatches <= SHOW_LIMIT)
+                $display("mismatch at %0t: dut (%b,%b) ready %b, model (%b,%b) ready %b",
+                         $time, bias_fast, cc_slow, ready,
+                         model_bias_fast, model_cc_slow, model_ready);
+        end
+    end
+
+    // Look 1 ps after every output change, so that updates of the same
+    // time step have landed.
+    always @(bias_fast or cc_slow) begin
+        #0.001;
+        if (bias_fast !== 1'b1 && cc_slow !== 1'b1) begin
+            zero_states = zero_states + 1;
+            if (zero_states <= SHOW_LIMIT)
+                $display("outputs at (%b,%b) at %0t", bias_fast, cc_slow, $time);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+    // Every input change falls at least 3 ns from a rising clock edge, so the
+    // model and the synchroniser sample the same value.
+
+    task automatic after_edge(input integer edges, input integer offset_ns);
+        repeat (edges) @(posedge clk);
+        #(offset_ns);
+    endtask
+
+    function automatic integer pick(input integer low, input integer high);
+        pick = low + {$random(seed)} % (high - low + 1);
+    endfunction
+
+    task automatic set_mode(input bit value, input integer hold_cycles);
+        after_edge(1, pick(3, 47));
+        mode = value;
+        after_edge(hold_cycles - 1, 0);
+    endtask
+
+    task automatic short_pulse_inside();
+        integer start_ns;
+
+        after_edge(1, pick(3, 30));
+        mode     = !mode;
+        start_ns = pick(1, 14);
+        #(start_ns);
+        mode = !mode;
+    endtask
+
+    task automatic short_pulse_across();
+        after_edge(1, pick(35, 47));
+        mode = !mode;
+        after_edge(1, pick(3, 15));
+        mode = !mode;
+    endtask
+
+    task automatic reset_pulse(input integer low_cycles);
+        after_edge(1, pick(3, 47));
+        rst_n = 1'b0;
+        after_edge(low_cycles, pick(3, 47));
+        rst_n = 1'b1;
+    endtask
+
+    integer delay;
+    integer run;
+    integer choice;
+
+    initial begin
+        $timeformat(-9, 1, " ns", 0);
+
+        // power-on reset
+        #(PERIOD * 2.3);
+        rst_n = 1'b1;
+        after_edge(12, 0);
+
+        // plain changes
+        set_mode(1'b1, 16);
+        set_mode(1'b0, 16);
+        set_mode(1'b1, 16);
+
+        // reversal at every point of the sequence
+        for (delay = 1; delay <= 14; delay = delay + 1) begin
+            set_mode(1'b0, delay);
+            set_mode(1'b1, 16);
+            set_mode(1'b0, 16);
+            set_mode(1'b1, delay);
+            set_mode(1'b0, 16);
+            set_mode(1'b1, 16);
+        end
+
+        // toggling every clock
+        for (run = 0; run < 40; run = run + 1)
+            set_mode(!mode, 1);
+        after_edge(16, 0);
+        for (run = 0; run < 40; run = run + 1)
+            set_mode(!mode, 3);
+        after_edge(16, 0);
+
+        // pulses shorter than the synchroniser
+        for (run = 0; run < 20; run = run + 1) begin
+            short_pulse_inside();
+            after_edge(pick(1, 12), 0);
+            short_pulse_across();
+            after_edge(pick(1, 12), 0);
+        end
+        after_edge(16, 0);
+
+        // reset in each phase
+        for (delay = 1; delay <= 12; delay = delay + 1) begin
+            set_mode(!mode, delay);
+            reset_pulse(pick(1, 3));
+            after_edge(16, 0);
+        end
+
+        // random sequence
+        for (run = 0; run < RANDOM_RUNS; run = run + 1) begin
+            choice = pick(0, 99);
+            if (choice < 55)
+                set_mode(!mode, pick(1, 16));
+            else if (choice < 70)
+                set_mode(!mode, pick(1, 4));
+            else if (choice < 80)
+                short_pulse_inside();
+            else if (choice < 97)
+                short_pulse_across();
+            else
+                reset_pulse(pick(1, 3));
+        end
+        after_edge(20, 0);
+
+        // coverage of the model
+        if (turnarounds == 0 || fast_arrivals == 0 || slow_arrivals == 0 || reset_entries < 2) begin
+            $display("coverage missed: turnarounds %0d, fast %0d, slow %0d, resets %0d",
+                     turnarounds, fast_arrivals, slow_arrivals, reset_entries);
+            mismatches = mismatches + 1;
+        end
+
+        $display("coverage: turnarounds %0d, fast %0d, slow %0d, resets %0d",
+                 turnarounds, fast_arrivals, slow_arrivals, reset_entries);
+        $display("ctrl_tb summary: cycles = %0d mismatches = %0d zero_states = %0d",
+                 cycles, mismatches, zero_states);
+        $finish;
+    end
+
+endmodule
