@@ -9,7 +9,7 @@
 VDD    VDD   0     {vdd}
 VSS    VSS   0     0
 VOCM   VOCM  0     0.6
-IREF   VDD   IREF  10u
+IREF   0     IREF  10u
 VBF    BF    0     {vctl_fast}
 VCS    CS    0     {vctl_slow}
 

@@ -6,7 +6,7 @@
 * ---- supplies and references ------------------------------------------------
 VSS    VSS   0     0
 VOCM   VOCM  0     0.6
-IREF   VDD   IREF  10u
+IREF   0     IREF  10u
 
 * ---- sources through the kit resistor ---------------------------------------
 XRSP   SP    SIP   VSS   rppd w=1u l=3.6u
@@ -39,14 +39,15 @@ XR1PN  INN   R1B   VOCM  VDD   sg13_lv_pmos w=2u l=0.13u ng=1
 XR2N   OUTP  R2    OUTN  VSS   sg13_lv_nmos w=4u l=0.13u ng=2
 XR2P   OUTP  R2B   OUTN  VDD   sg13_lv_pmos w=8u l=0.13u ng=2
 
-* phase drivers: kit inverters from the clock sources
+* phase drivers: kit inverters from the clock sources, on their own supply
+VDRV   VDRV  0     {vdd}
 XR1IN  R1B   R1S   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
-XR1IP  R1B   R1S   VDD   VDD   sg13_lv_pmos w=2u l=0.13u ng=1
+XR1IP  R1B   R1S   VDRV  VDRV   sg13_lv_pmos w=2u l=0.13u ng=1
 XR1JN  R1    R1B   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
-XR1JP  R1    R1B   VDD   VDD   sg13_lv_pmos w=2u l=0.13u ng=1
+XR1JP  R1    R1B   VDRV  VDRV   sg13_lv_pmos w=2u l=0.13u ng=1
 XR2IN  R2B   R2S   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
-XR2IP  R2B   R2S   VDD   VDD   sg13_lv_pmos w=2u l=0.13u ng=1
+XR2IP  R2B   R2S   VDRV  VDRV   sg13_lv_pmos w=2u l=0.13u ng=1
 XR2JN  R2    R2B   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
-XR2JP  R2    R2B   VDD   VDD   sg13_lv_pmos w=2u l=0.13u ng=1
+XR2JP  R2    R2B   VDRV  VDRV   sg13_lv_pmos w=2u l=0.13u ng=1
 XRR1   R1C   R1S   VSS   rppd w=1u l=3.6u
 XRR2   R2C   R2S   VSS   rppd w=1u l=3.6u

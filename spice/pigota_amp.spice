@@ -8,7 +8,7 @@
 XDT    IB1   IB1   VSS   VSS  sg13_lv_nmos w={2*wf_tail}  l={l_tail} ng=2
 XM5    TAIL  IB1   VSS   VSS  sg13_lv_nmos w={14*wf_tail} l={l_tail} ng=14
 
-* load diode, 2 fingers like the fixed part of each load
+* load diode, 2 fingers
 XNB1   VBP   IB1   VSS   VSS  sg13_lv_nmos w={2*wf_tail}  l={l_tail} ng=2
 XPB1   VBP   VBP   VDD   VDD  sg13_lv_pmos w={2*wf_load}  l={l_load} ng=2
 
@@ -31,13 +31,13 @@ XM2    D2    INN   TAIL  VSS  sg13_lv_nmos w={ng_pair*wf_pair} l={l_pair} ng={ng
 XM1C   XP    VBNC  D1    VSS  sg13_lv_nmos w={ng_ncas*wf_ncas} l={l_ncas} ng={ng_ncas}
 XM2C   XN    VBNC  D2    VSS  sg13_lv_nmos w={ng_ncas*wf_ncas} l={l_ncas} ng={ng_ncas}
 
-* split loads: 2 fixed fingers on VBP, 4 common-mode fingers on VCMFB. The
-* fixed part is kept under half because its lower VSD against the diode
-* already makes it run about 20 % rich.
-XM3F   S3    VBP   VDD   VDD  sg13_lv_pmos w={2*wf_load} l={l_load} ng=2
-XM3M   S3    VCMFB VDD   VDD  sg13_lv_pmos w={4*wf_load} l={l_load} ng=4
-XM4F   S4    VBP   VDD   VDD  sg13_lv_pmos w={2*wf_load} l={l_load} ng=2
-XM4M   S4    VCMFB VDD   VDD  sg13_lv_pmos w={4*wf_load} l={l_load} ng=4
+* split loads: 1 fixed finger on VBP, 5 common-mode fingers on VCMFB. The
+* fixed part is kept small because its error, against a diode at higher
+* VSD, lands on CMI divided by the error amplifier's transconductance.
+XM3F   S3    VBP   VDD   VDD  sg13_lv_pmos w={1*wf_load} l={l_load} ng=1
+XM3M   S3    VCMFB VDD   VDD  sg13_lv_pmos w={5*wf_load} l={l_load} ng=5
+XM4F   S4    VBP   VDD   VDD  sg13_lv_pmos w={1*wf_load} l={l_load} ng=1
+XM4M   S4    VCMFB VDD   VDD  sg13_lv_pmos w={5*wf_load} l={l_load} ng=5
 XM3C   XP    VBPC  S3    VDD  sg13_lv_pmos w={ng_pcas*wf_pcas} l={l_pcas} ng={ng_pcas}
 XM4C   XN    VBPC  S4    VDD  sg13_lv_pmos w={ng_pcas*wf_pcas} l={l_pcas} ng={ng_pcas}
 

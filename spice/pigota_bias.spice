@@ -18,7 +18,9 @@ XS2S   P2    VDD   L2S   VSS  sg13_lv_nmos w=2u  l=0.13u ng=1
 XL2F   L2F   IREF  VSS   VSS  sg13_lv_nmos w=20u l=2u ng=10
 XS2F   P2    BIAS_FAST L2F VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
-XL3S   L3S   IREF  VSS   VSS  sg13_lv_nmos w=2u  l=2u ng=1
+* IB3's slow leg is 5 % short of a unit: it centres the output common mode
+* in slow mode, where the loads run slightly rich against the error amplifier
+XL3S   L3S   IREF  VSS   VSS  sg13_lv_nmos w=1.9u l=2u ng=1
 XS3S   P3    VDD   L3S   VSS  sg13_lv_nmos w=2u  l=0.13u ng=1
 XL3F   L3F   IREF  VSS   VSS  sg13_lv_nmos w=8u  l=2u ng=4
 XS3F   P3    BIAS_FAST L3F VSS sg13_lv_nmos w=2u l=0.13u ng=1

@@ -20,12 +20,12 @@ XCP    OUTP  CMS   cap_cmim w=7u l=7u
 XCN    OUTN  CMS   cap_cmim w=7u l=7u
 
 * ---- error amplifier --------------------------------------------------------
-* tail is 3.5 IB3 units (35 uA fast, 7 uA slow), which balances the loads
-* with CMI on VOCM
-XDE    IB3   IB3   VSS  VSS  sg13_lv_nmos w=4u  l=1u ng=2
-XME5   ETAIL IB3   VSS  VSS  sg13_lv_nmos w=14u l=1u ng=7
-XME1   VCMFB CMI   ETAIL VSS sg13_lv_nmos w=4u  l=0.5u ng=2
-XME2   EREF  VOCM  ETAIL VSS sg13_lv_nmos w=4u  l=0.5u ng=2
+* tail is 3.875 IB3 units (39 uA fast, 8 uA slow), which balances the
+* loads with CMI on VOCM
+XDE    IB3   IB3   VSS  VSS  sg13_lv_nmos w=8u  l=1u ng=8
+XME5   ETAIL IB3   VSS  VSS  sg13_lv_nmos w=31u l=1u ng=31
+XME1   VCMFB CMI   ETAIL VSS sg13_lv_nmos w=8u  l=0.5u ng=4
+XME2   EREF  VOCM  ETAIL VSS sg13_lv_nmos w=8u  l=0.5u ng=4
 
 * both loads are diodes, so the sense-side current follows CMI both ways
 XME3   VCMFB VCMFB VDD  VDD  sg13_lv_pmos w={4*wf_load} l={l_load} ng=4
