@@ -5,6 +5,9 @@
 .param vstep=0.5
 
 VDD    VDD   0     {vdd}
+VDRV   VDRV  0     {vdd}
+VOCM   VOCM  0     0.6
+IREF   0     IREF  10u
 VGF    GF    0     {vdd}
 VGS    GS    0     0
 VR1    R1C   0     pwl(0 {vdd} {trel} {vdd} {trel+edge} 0)

@@ -5,8 +5,6 @@
 
 * ---- supplies and references ------------------------------------------------
 VSS    VSS   0     0
-VOCM   VOCM  0     0.6
-IREF   0     IREF  10u
 
 * ---- sources through the kit resistor ---------------------------------------
 XRSP   SP    SIP   VSS   rppd w=1u l=3.6u
@@ -33,14 +31,13 @@ XCLN   OUTN  VSS   cap_cmim w=31.6u l=31.6u
 * common mode never follows the outputs (see the datasheet on start-up). The
 * input switches open first, on R1, and the output short 2 ns later, on R2.
 XR1NP  INP   R1    VOCM  VSS   sg13_lv_nmos w=1u l=0.13u ng=1
-XR1PP  INP   R1B   VOCM  VDD   sg13_lv_pmos w=2u l=0.13u ng=1
+XR1PP  INP   R1B   VOCM  VDRV  sg13_lv_pmos w=2u l=0.13u ng=1
 XR1NN  INN   R1    VOCM  VSS   sg13_lv_nmos w=1u l=0.13u ng=1
-XR1PN  INN   R1B   VOCM  VDD   sg13_lv_pmos w=2u l=0.13u ng=1
+XR1PN  INN   R1B   VOCM  VDRV  sg13_lv_pmos w=2u l=0.13u ng=1
 XR2N   OUTP  R2    OUTN  VSS   sg13_lv_nmos w=4u l=0.13u ng=2
-XR2P   OUTP  R2B   OUTN  VDD   sg13_lv_pmos w=8u l=0.13u ng=2
+XR2P   OUTP  R2B   OUTN  VDRV  sg13_lv_pmos w=8u l=0.13u ng=2
 
 * phase drivers: kit inverters from the clock sources, on their own supply
-VDRV   VDRV  0     {vdd}
 XR1IN  R1B   R1S   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
 XR1IP  R1B   R1S   VDRV  VDRV   sg13_lv_pmos w=2u l=0.13u ng=1
 XR1JN  R1    R1B   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * pigota_amp.spice  Cascoded first stage, Miller second stage
 * ----------------------------------------------------------------------------
-.subckt pigota_amp VDD VSS INP INN XP XN OUTP OUTN VCMFB IB1 IB2
+.subckt pigota_amp VDD VSS INP INN XP XN OUTP OUTN VCMFB ST IB1 IB2
 
 * ---- stage-1 bias from IB1 (10 uA fast, 2 uA slow) -------------------------
 * tail is 7 IB1 units, every bias branch one unit
@@ -48,4 +48,8 @@ XM6    OUTP  XP    VDD   VDD  sg13_lv_pmos w={ng_m6*wf_m6} l={l_m6} ng={ng_m6}
 XM7    OUTP  IB2   VSS   VSS  sg13_lv_nmos w={23*wf_m7} l={l_m7} ng=23
 XM8    OUTN  XN    VDD   VDD  sg13_lv_pmos w={ng_m6*wf_m6} l={l_m6} ng={ng_m6}
 XM9    OUTN  IB2   VSS   VSS  sg13_lv_nmos w={23*wf_m7} l={l_m7} ng=23
+
+* ---- start-up pull-downs, driven by the error amplifier's detector ---------
+XSXP   XP    ST    VSS   VSS  sg13_lv_nmos w=1u   l=0.5u ng=1
+XSXN   XN    ST    VSS   VSS  sg13_lv_nmos w=1u   l=0.5u ng=1
 .ends pigota_amp

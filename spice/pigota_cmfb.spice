@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * pigota_cmfb.spice  Output common-mode sense and error amplifier
 * ----------------------------------------------------------------------------
-.subckt pigota_cmfb VDD VSS OUTP OUTN VOCM CMS CMI VCMFB IB3
+.subckt pigota_cmfb VDD VSS OUTP OUTN VOCM CMS CMI VCMFB ST IB3
 
 * ---- sense divider ----------------------------------------------------------
 * four 27 um rhigh segments a leg, about 320 kohm nominal, so a leg stays
@@ -30,4 +30,15 @@ XME2   EREF  VOCM  ETAIL VSS sg13_lv_nmos w=8u  l=0.5u ng=4
 * both loads are diodes, so the sense-side current follows CMI both ways
 XME3   VCMFB VCMFB VDD  VDD  sg13_lv_pmos w={4*wf_load} l={l_load} ng=4
 XME4   EREF  EREF  VDD  VDD  sg13_lv_pmos w={4*wf_load} l={l_load} ng=4
+
+* ---- start-up detector -----------------------------------------------------
+* With the outputs near 0 V and the inputs following them, the pair is off,
+* the loads hold X at VDD and M6 never turns on. The EA then steers its tail
+* into EREF. ST rises once EREF carries more than twice the sense-side
+* current, a quarter of each compared, and pulls both X nodes down. In
+* normal operation the sink is twice the source, so ST sits at VSS.
+XSR    ST    EREF  VDD  VDD  sg13_lv_pmos w={wf_load} l={l_load} ng=1
+XSM    SM    VCMFB VDD  VDD  sg13_lv_pmos w={wf_load} l={l_load} ng=1
+XSD    SM    SM    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
+XSS    ST    SM    VSS  VSS  sg13_lv_nmos w=2u l=1u ng=2
 .ends pigota_cmfb

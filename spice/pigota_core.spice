@@ -7,10 +7,10 @@
 .include pigota_cmfb.spice
 
 .subckt pigota_core VDD VSS INP INN OUTP OUTN VOCM CMS CMI IB1 IB2 IB3 CC_SLOW
-XAMP   VDD VSS INP INN XP XN OUTP OUTN VCMFB IB1 IB2  pigota_amp
+XAMP   VDD VSS INP INN XP XN OUTP OUTN VCMFB ST IB1 IB2  pigota_amp
 XBKP   VDD VSS XP OUTP VOCM CC_SLOW                   pigota_ccbank
 XBKN   VDD VSS XN OUTN VOCM CC_SLOW                   pigota_ccbank
-XCM    VDD VSS OUTP OUTN VOCM CMS CMI VCMFB IB3       pigota_cmfb
+XCM    VDD VSS OUTP OUTN VOCM CMS CMI VCMFB ST IB3    pigota_cmfb
 
 * ---- estimated wire loads ---------------------------------------------------
 XWXP   XP    VSS  cparasitic c=10f
