@@ -4,6 +4,7 @@
 .include ../spice/pigota_core.spice
 .include ../spice/pigota_bias.spice
 .param vctl_fast={fast*vdd} vctl_slow={(1-fast)*vdd}
+.param reset_load=0
 
 * ---- supplies and references ------------------------------------------------
 VDD    VDD   0     {vdd}
@@ -33,26 +34,45 @@ XCSP1  AP    VSS   cap_cmim w=18.2u l=18.2u
 XCSP2  AP    VSS   cap_cmim w=18.2u l=18.2u
 XCSN1  AN    VSS   cap_cmim w=18.2u l=18.2u
 XCSN2  AN    VSS   cap_cmim w=18.2u l=18.2u
-XRSTP  AP    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
-XRSTN  AN    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+* the input switch is off while amplifying and sets only the DC; in reset
+* it holds the far plate of Cf at VOCM, so Cf loads the output in full
+VRG    RG    0     {reset_load*vdd}
+XRSTP  AP    RG    VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+XRSTN  AN    RG    VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
 
 .control
 save v(cms) v(cmi) i(vinj)
-ac dec 40 1k 10g
-let tv = -v(cms) / v(cmi)
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 40 1k 10g
-let ib = -i(vinj)
-let ia = 1 + i(vinj)
-let ti = ia / ib
-let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let tdb = db(tloop)
-let tph = 180/pi*cph(tloop)
-meas ac gain_db find tdb at=10k
-meas ac ugb_hz  when tdb=0
-meas ac ph_ugb  find tph when tdb=0
-let ugb_mhz = ugb_hz / 1e6
-let pm_deg  = 180 + ph_ugb
-print ugb_mhz pm_deg
+let margins = unitvec(2)
+let crossings = unitvec(2)
+let load = 0
+* amplify-phase load first, then the reset-phase load
+repeat 2
+  if load = 1
+    alterparam reset_load=1
+    reset
+  end
+  ac dec 40 1k 10g
+  let tv = -v(cms) / v(cmi)
+  set voltage_plot = $curplot
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 1k 10g
+  let ib = -i(vinj)
+  let ia = 1 + i(vinj)
+  let ti = ia / ib
+  let tloop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
+  let tdb = db(tloop)
+  let tph = 180/pi*cph(tloop)
+  meas ac gain_db find tdb at=10k
+  meas ac ugb_hz  when tdb=0
+  meas ac ph_ugb  find tph when tdb=0
+  let margins[load] = 180 + ph_ugb
+  let crossings[load] = ugb_hz / 1e6
+  let load = load + 1
+end
+let pm_deg        = margins[0]
+let ugb_mhz       = crossings[0]
+let pm_reset_deg  = margins[1]
+let ugb_reset_mhz = crossings[1]
+print pm_deg ugb_mhz pm_reset_deg ugb_reset_mhz
 .endc
