@@ -11,13 +11,16 @@ module pigota_ctrl (
     output logic ready
 );
 
-    localparam logic [2:0] OVERLAP_LAST = 3'd3;  // 4 clocks in (1,1)
-    localparam logic [2:0] SETTLE_LAST  = 3'd5;  // 6 clocks to ready
+    localparam logic [2:0] OVERLAP_LAST = 3'd3;    // 4 clocks in (1,1)
+    localparam logic [2:0] SETTLE_LAST  = 3'd5;    // 6 clocks to ready
+    localparam logic [7:0] STARTUP_LAST = 8'd159;  // 160 clocks (8 us at 20 MHz) for 5 us start-up and 500 ns recovery
 
     logic       mode_meta;
     logic       mode_sync;
     logic       target_fast;
     logic [2:0] count;
+    logic [7:0] startup_count;
+    logic       startup_done;
 
     // ---- mode synchroniser ----
 
@@ -29,6 +32,21 @@ module pigota_ctrl (
             mode_meta <= mode;
             mode_sync <= mode_meta;
         end
+    end
+
+    // ---- start-up count ----
+
+    // Reset selects slow mode at once, without the overlap, and the output
+    // then recovers on slow currents. READY is held low for this count after
+    // every release of reset. A request during the count is carried out at
+    // once, and READY then waits for both the count and the sequence.
+    assign startup_done = (startup_count == STARTUP_LAST);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            startup_count <= 8'd0;
+        else if (!startup_done)
+            startup_count <= startup_count + 8'd1;
     end
 
     // ---- sequencer ----
@@ -62,10 +80,10 @@ module pigota_ctrl (
                 count <= count + 3'd1;
             end
         end else if (!ready) begin
-            if (count == SETTLE_LAST)
-                ready <= 1'b1;
-            else
+            if (count != SETTLE_LAST)
                 count <= count + 3'd1;
+            else if (startup_done)
+                ready <= 1'b1;
         end
     end
 

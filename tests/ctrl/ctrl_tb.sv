@@ -8,6 +8,7 @@ module ctrl_tb;
     localparam real    PERIOD      = 50.0;   // 20 MHz
     localparam integer OVERLAP     = 4;
     localparam integer SETTLE      = 6;
+    localparam integer STARTUP     = 160;
     localparam integer RANDOM_RUNS = 4000;
     localparam integer SHOW_LIMIT  = 10;
 
@@ -37,10 +38,11 @@ module ctrl_tb;
     // ------------------------------------------------------------------------
     // Reference model
     // ------------------------------------------------------------------------
-    // The model keeps the cycle numbers of the last request and of the last
-    // step, and derives the outputs from their age.
+    // The model keeps the cycle numbers of the last release of reset, the
+    // last request and the last step, and derives the outputs from their age.
 
     integer edge_count;
+    integer release_edge;
     integer request_edge;
     integer step_edge;
     bit     sample_first;
@@ -50,11 +52,18 @@ module ctrl_tb;
     bit     model_bias_fast;
     bit     model_cc_slow;
     bit     model_ready;
+    bit     starting;
+    bit     requested;
+    bit     reset_in_fast;
 
-    integer turnarounds   = 0;
-    integer fast_arrivals = 0;
-    integer slow_arrivals = 0;
-    integer reset_entries = 0;
+    integer turnarounds    = 0;
+    integer fast_arrivals  = 0;
+    integer slow_arrivals  = 0;
+    integer reset_entries  = 0;
+    integer quiet_starts   = 0;
+    integer fast_restarts  = 0;
+    integer count_requests = 0;
+    integer held_starts    = 0;
 
     task automatic model_reset();
         sample_first    = 1'b0;
@@ -64,6 +73,9 @@ module ctrl_tb;
         model_bias_fast = 1'b0;
         model_cc_slow   = 1'b1;
         model_ready     = 1'b0;
+        starting        = 1'b1;
+        requested       = 1'b0;
+        release_edge    = edge_count;
         step_edge       = edge_count;
         request_edge    = edge_count;
     endtask
@@ -79,6 +91,9 @@ module ctrl_tb;
         if (wanted_fast != heading_fast) begin
             if (overlapping)
                 turnarounds = turnarounds + 1;
+            if (edge_count - release_edge < STARTUP)
+                count_requests = count_requests + 1;
+            requested       = 1'b1;
             heading_fast    = wanted_fast;
             overlapping     = 1'b1;
             request_edge    = edge_count;
@@ -96,18 +111,35 @@ module ctrl_tb;
                 else
                     slow_arrivals = slow_arrivals + 1;
             end
-        end else if (edge_count - step_edge == SETTLE) begin
+        end else if (!model_ready && edge_count - step_edge >= SETTLE
+                     && edge_count - release_edge >= STARTUP) begin
             model_ready = 1'b1;
+            if (starting)
+                count_start();
+        end
+    endtask
+
+    task automatic count_start();
+        starting = 1'b0;
+        if (requested) begin
+            if (edge_count - release_edge > STARTUP)
+                held_starts = held_starts + 1;
+        end else begin
+            quiet_starts = quiet_starts + 1;
+            if (reset_in_fast)
+                fast_restarts = fast_restarts + 1;
         end
     endtask
 
     initial begin
-        edge_count = 0;
+        edge_count    = 0;
+        reset_in_fast = 1'b0;
         model_reset();
     end
 
     always @(negedge rst_n) begin
         reset_entries = reset_entries + 1;
+        reset_in_fast = model_bias_fast && !model_cc_slow;
         model_reset();
     end
 
@@ -130,6 +162,18 @@ module ctrl_tb;
                 $display("mismatch at %0t: dut (%b,%b) ready %b, model (%b,%b) ready %b",
                          $time, bias_fast, cc_slow, ready,
                          model_bias_fast, model_cc_slow, model_ready);
+        end
+    end
+
+    // Reset is asynchronous, so the outputs must reach slow mode with READY
+    // low before the next clock edge.
+    always @(negedge rst_n) begin
+        #0.001;
+        if ({bias_fast, cc_slow, ready} !== 3'b010) begin
+            mismatches = mismatches + 1;
+            if (mismatches <= SHOW_LIMIT)
+                $display("outputs (%b,%b) ready %b 1 ps into reset at %0t",
+                         bias_fast, cc_slow, ready, $time);
         end
     end
 
@@ -189,6 +233,16 @@ module ctrl_tb;
         rst_n = 1'b1;
     endtask
 
+    // MODE takes its new value while reset is held.
+    task automatic restart(input bit value);
+        after_edge(1, pick(3, 47));
+        rst_n = 1'b0;
+        after_edge(pick(1, 3), pick(3, 47));
+        mode = value;
+        after_edge(1, pick(3, 47));
+        rst_n = 1'b1;
+    endtask
+
     integer delay;
     integer run;
     integer choice;
@@ -199,7 +253,7 @@ module ctrl_tb;
         // power-on reset
         #(PERIOD * 2.3);
         rst_n = 1'b1;
-        after_edge(12, 0);
+        after_edge(STARTUP + 12, 0);
 
         // plain changes
         set_mode(1'b1, 16);
@@ -240,16 +294,67 @@ module ctrl_tb;
             after_edge(16, 0);
         end
 
+        // reset in fast mode, MODE low from reset
+        for (run = 0; run < 4; run = run + 1) begin
+            set_mode(1'b1, 16);
+            restart(1'b0);
+            after_edge(STARTUP + 12, 0);
+        end
+
+        // reset shorter than a clock, in fast mode
+        for (run = 0; run < 4; run = run + 1) begin
+            set_mode(1'b1, 16);
+            after_edge(1, pick(3, 20));
+            rst_n = 1'b0;
+            #(pick(4, 12));
+            mode = 1'b0;
+            #(pick(4, 12));
+            rst_n = 1'b1;
+            after_edge(STARTUP + 12, 0);
+        end
+
+        // reset in fast mode, MODE low after release
+        for (delay = 1; delay <= 8; delay = delay + 1) begin
+            set_mode(1'b1, 16);
+            restart(1'b1);
+            set_mode(1'b0, delay);
+            after_edge(STARTUP + 12, 0);
+        end
+
+        // reset in fast mode, MODE kept high
+        set_mode(1'b1, 16);
+        restart(1'b1);
+        after_edge(STARTUP + 12, 0);
+
+        // request late in the count and just after it
+        for (delay = STARTUP - 20; delay <= STARTUP + 2; delay = delay + 1) begin
+            restart(1'b0);
+            after_edge(delay - 1, 0);
+            set_mode(1'b1, 24);
+            restart(1'b1);
+            after_edge(delay - 1, 0);
+            set_mode(1'b0, 24);
+        end
+        after_edge(STARTUP + 12, 0);
+
+        // reversal inside the count
+        for (delay = 1; delay <= 8; delay = delay + 1) begin
+            restart(1'b0);
+            after_edge(pick(20, 120), 0);
+            set_mode(1'b1, delay);
+            set_mode(1'b0, STARTUP);
+        end
+
         // random sequence
         for (run = 0; run < RANDOM_RUNS; run = run + 1) begin
-            choice = pick(0, 99);
-            if (choice < 55)
+            choice = pick(0, 199);
+            if (choice < 110)
                 set_mode(!mode, pick(1, 16));
-            else if (choice < 70)
+            else if (choice < 140)
                 set_mode(!mode, pick(1, 4));
-            else if (choice < 80)
+            else if (choice < 160)
                 short_pulse_inside();
-            else if (choice < 97)
+            else if (choice < 198)
                 short_pulse_across();
             else
                 reset_pulse(pick(1, 3));
@@ -257,14 +362,17 @@ module ctrl_tb;
         after_edge(20, 0);
 
         // coverage of the model
-        if (turnarounds == 0 || fast_arrivals == 0 || slow_arrivals == 0 || reset_entries < 2) begin
-            $display("coverage missed: turnarounds %0d, fast %0d, slow %0d, resets %0d",
-                     turnarounds, fast_arrivals, slow_arrivals, reset_entries);
+        if (turnarounds == 0 || fast_arrivals == 0 || slow_arrivals == 0 || reset_entries < 2
+                || quiet_starts < 2 || fast_restarts == 0 || count_requests == 0
+                || held_starts == 0) begin
+            $display("coverage missed");
             mismatches = mismatches + 1;
         end
 
         $display("coverage: turnarounds %0d, fast %0d, slow %0d, resets %0d",
                  turnarounds, fast_arrivals, slow_arrivals, reset_entries);
+        $display("start-up: quiet %0d, after fast mode %0d, requests in count %0d, held past count %0d",
+                 quiet_starts, fast_restarts, count_requests, held_starts);
         $display("ctrl_tb summary: cycles = %0d mismatches = %0d zero_states = %0d",
                  cycles, mismatches, zero_states);
         $finish;

@@ -4,8 +4,10 @@
 # ----------------------------------------------------------------------------
 """Compile and run the mode controller bench and its reset test.
 
-Prints 'failures = N' and 'unknown_outputs = N'. Exits non-zero when a
-compile or a run fails, or when a bench's summary line is missing.
+Prints 'failures = N' and 'unknown_outputs = N'. Failures are the bench's
+mismatches and (0,0) states plus the reset test's known but wrong outputs.
+Exits non-zero when a compile or a run fails, or when a bench's summary line
+is missing.
 """
 
 import os
@@ -22,7 +24,8 @@ SUMMARY = {
     "ctrl_tb": re.compile(
         r"^ctrl_tb summary: cycles = (\d+) mismatches = (\d+) zero_states = (\d+)\s*$", re.M),
     "ctrl_reset_tb": re.compile(
-        r"^ctrl_reset_tb summary: samples = (\d+) unknown_outputs = (\d+)\s*$", re.M),
+        r"^ctrl_reset_tb summary: samples = (\d+) unknown_outputs = (\d+)"
+        r" wrong_outputs = (\d+)\s*$", re.M),
 }
 
 
@@ -65,12 +68,13 @@ def main():
         fail("ctrl_tb checked no cycles")
     print(f"ctrl_tb: {cycles} cycles, {mismatches} mismatches, {zero_states} outputs at (0,0)")
 
-    samples, unknown_outputs = simulate("ctrl_reset_tb", work)
+    samples, unknown_outputs, wrong_outputs = simulate("ctrl_reset_tb", work)
     if samples == 0:
         fail("ctrl_reset_tb took no samples")
-    print(f"ctrl_reset_tb: {samples} samples, {unknown_outputs} unknown outputs")
+    print(f"ctrl_reset_tb: {samples} samples, {unknown_outputs} unknown outputs, "
+          f"{wrong_outputs} wrong outputs")
 
-    print(f"failures = {mismatches + zero_states}")
+    print(f"failures = {mismatches + zero_states + wrong_outputs}")
     print(f"unknown_outputs = {unknown_outputs}")
 
 
