@@ -34,6 +34,10 @@ XCSN2  AN    VSS   cap_cmim w=18.2u l=18.2u
 XRSTP  AP    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
 XRSTN  AN    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
 
+* starting point for the operating point; without it gmin and source
+* stepping fail and ngspice falls back to a transient operating point
+.nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.xcore.xp)=0.65 v(xdut.xcore.xn)=0.65
+
 .control
 op
 print v(outp) v(outn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(inp) v(xdut.xcore.xamp.tail) v(xdut.xcore.vcmfb) i(vdd)

@@ -40,6 +40,10 @@ VRG    RG    0     {reset_load*vdd}
 XRSTP  AP    RG    VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
 XRSTN  AN    RG    VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
 
+* starting point for the operating point; without it gmin and source
+* stepping fail and ngspice falls back to a transient operating point
+.nodeset v(outp)=0.6 v(outn)=0.6 v(xcore.xp)=0.65 v(xcore.xn)=0.65
+
 .control
 save v(cms) v(cmi) i(vinj)
 let margins = unitvec(2)

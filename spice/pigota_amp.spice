@@ -13,11 +13,11 @@ XNB1   VBP   IB1   VSS   VSS  sg13_lv_nmos w={2*wf_tail}  l={l_tail} ng=2
 XPB1   VBP   VBP   VDD   VDD  sg13_lv_pmos w={2*wf_load}  l={l_load} ng=2
 
 * PMOS cascode bias: load replica under a narrow cascode diode. The diode
-* runs at about four times the cascode's density, so the loads keep one
-* extra overdrive of VSD in both modes.
+* runs at about twice the cascode's density, which splits VDD - VX between
+* load and cascode; fast devices hot at 1.08 V leave only 0.42 V for both.
 XNB2   VBPC  IB1   VSS   VSS  sg13_lv_nmos w={2*wf_tail}  l={l_tail} ng=2
 XPBL   QP    VBP   VDD   VDD  sg13_lv_pmos w={2*wf_load}  l={l_load} ng=2
-XPBC   VBPC  VBPC  QP    VDD  sg13_lv_pmos w=1u l={l_pcas} ng=1
+XPBC   VBPC  VBPC  QP    VDD  sg13_lv_pmos w=3u l={l_pcas} ng=1
 
 * NMOS cascode bias: a narrow cascode replica stands on the tail node, so
 * the pair keeps its VDS wherever the input common mode puts the tail. Its

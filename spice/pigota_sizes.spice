@@ -1,8 +1,8 @@
 * pigota_sizes.spice
 .param wf_pair=2u    l_pair=0.5u  ng_pair=6
 .param wf_ncas=5u    l_ncas=0.5u  ng_ncas=4
-.param wf_load=2u    l_load=1u
-.param wf_pcas=5u    l_pcas=0.5u  ng_pcas=2
+.param wf_load=3u      l_load=1u
+.param wf_pcas=5u    l_pcas=0.5u  ng_pcas=4
 .param wf_tail=4u    l_tail=1u
 .param wf_m6=5u      l_m6=0.25u   ng_m6=24
 .param wf_m7=2u      l_m7=0.5u

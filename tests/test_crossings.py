@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# test_crossings.py  log reading of the crossing runs
+# ----------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from sizing.retarget import LogError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("crossings", ROOT / "benches" / "crossings.py")
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def test_fallback_notes_are_not_failures():
+    values = crossings.figures_of(read("fallback.log"), ["gain_db", "ugb_mhz", "pm_deg"], "fallback.log")
+    assert values == {"gain_db": pytest.approx(74.438), "ugb_mhz": pytest.approx(84.845),
+                      "pm_deg": pytest.approx(90.671)}
+
+
+def test_failed_transient_fallback_still_fails():
+    with pytest.raises(LogError, match="ngspice reports"):
+        crossings.figures_of(read("fallback_failed.log"), ["gain_db"], "fallback_failed.log")
+
+
+def test_missing_figure_fails():
+    with pytest.raises(LogError, match="missing"):
+        crossings.figures_of(read("fallback.log"), ["gain_db", "settle_ns"], "fallback.log")
+
+
+def test_empty_log_fails():
+    with pytest.raises(LogError, match="empty"):
+        crossings.figures_of("", ["gain_db"], "empty")

@@ -52,6 +52,66 @@ Cause: the diode-loaded error amplifier has a low transconductance to the
 load mirror, so a few microamps of systematic excess in the fixed load half
 (its VSD is lower than its diode's) appear as tens of millivolts at CMI.
 
-Fix: the fixed half is 2 fingers of 6 and the error-amplifier tail 3.5
-units, which balance the loads with CMI at VOCM. The error is within 25 mV
-at the four corners on the schematic.
+Fix: the fixed half is 1 finger of 6 and the error-amplifier tail 3.875
+units, which balance the loads with CMI at VOCM, and IB3's slow leg is 5 %
+short of a unit. The function bench puts the output common mode within
+7 mV of 0.6 V at the four corners (schematic).
+
+## 5. Latched at 0 V in unity feedback
+
+Symptom: in unity feedback with a 10 us supply ramp, both outputs stayed at
+0.3 uV and both X nodes at VDD to the end of the run, at the typical corner.
+
+Cause: the state of entry 1 reached from 0 V. With the inputs at the
+outputs' 0 V the pair is off, the fixed half of each load holds X at VDD and
+M6 never conducts. The error amplifier can only turn its half of the loads
+off. The gain-of-2 stage hides the state because its reset sets the inputs
+to VOCM.
+
+Fix: a start-up detector in the CMFB block compares a quarter of the EREF
+diode's current with a quarter of the sense-side diode's current, doubled.
+When EREF carries more than twice the sense side, its output ST rises and two
+NMOS pull-downs drag both X nodes low until M6 lifts the outputs. In normal
+operation the sink is twice the source, so ST sits at about 50 mV.
+startup_unity covers it, and a planted fault that ties the pull-down gates
+to VSS makes that row miss.
+
+## 6. First start-up detector failed at slow_cold
+
+Symptom: with a detector that compared a quarter of EREF against a fixed
+0.75 IB3 sink, the fast-mode unity-feedback ramp still latched at slow_cold,
+with ST stuck at 0.46 V.
+
+Cause: with CMI at 0 V the EA tail node falls to 0.1 V, the tail device
+enters triode and EREF carries much less than the full tail, so the source
+never clearly beat the fixed sink.
+
+Fix: the detector compares EREF with the sense-side diode, so the threshold
+is a ratio of two currents of the same tail and does not depend on the tail
+current.
+
+## 7. Slow-mode power over its limit
+
+Symptom: the power bench gave 0.241 mW in slow mode at the typical corner,
+against 0.2 mW, with 191 uA from the supply.
+
+Cause: the stage-2 sinks ran at 69 uA a side instead of 46 uA. They sit at
+0.6 V of VDS against their diode's 0.4 V, and the reference legs ran 15 %
+rich.
+
+Fix: IB2's slow leg is 1.2 units instead of 2, which sets the sinks near
+45 uA. The bench now reads 0.180 mW slow and 1.055 mW fast.
+
+## 8. PMOS cascode in triode with fast devices, hot, at low supply
+
+Symptom: at the crossing ff, 1.08 V, 85 C the fast-mode gain was 60.7 dB,
+with the PMOS cascode at a gm/gds of 1.5.
+
+Cause: VDD - VX is VSG of M6, which is smallest with fast devices hot and
+at low supply (0.42 V). The loads and cascodes ran at high overdrive (gm/Id
+about 6 /V), so the two could not both saturate in that space, and the
+cascode bias diode gave the loads more VSD than they needed.
+
+Fix: wider loads (3 um fingers), twice the cascode fingers and a wider
+cascode bias diode (3 um), which lower both overdrives and move VSD from
+the load to the cascode. The gain at that crossing rose to 66.6 dB.
