@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff pending clean
 
-all:
+all: model
 
 # unit tests of the project's own scripts
 test:
@@ -25,6 +25,15 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# Verilog-A model for the model testbench
+.PHONY: model
+
+model: build/model/pigota.osdi
+
+build/model/pigota.osdi: model/pigota.va
+	mkdir -p build/model
+	openvaf model/pigota.va -o $@
 
 # mode controller: logic bench, then stock flow
 .PHONY: ctrl ctrl-flow
@@ -57,3 +66,10 @@ size:
 
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# datasheet plots at the typical corner (needs matplotlib in build/venv)
+.PHONY: plots
+
+plots:
+	build/venv/bin/python -m pip install -q --disable-pip-version-check matplotlib
+	build/venv/bin/python benches/plots.py

@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------------
+# measure.py  wrdata reader, slew rate and gm/Id table
+# ----------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy
+
+from sizing.retarget import LogError
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# wrdata reader
+# ----------------------------------------------------------------------------
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_vecnames and
+    wr_singlescale, keyed by the names in its header line.
+
+    Raises LogError when the file is missing or empty, when the header does
+    not list exactly the expected names, and on a short, non-numeric or
+    non-finite row.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise LogError(f"{path}: waveform missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise LogError(f"{path}: waveform empty")
+
+    header = lines[0].split()
+    if header != list(names):
+        raise LogError(f"{path}: columns {header}, expected {list(names)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise LogError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise LogError(f"{path}:{number}: not a number: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise LogError(f"{path}:{number}: not finite: {line.strip()}")
+        rows.append(values)
+
+    if len(rows) < 3:
+        raise LogError(f"{path}: {len(rows)} data rows")
+    table = numpy.array(rows)
+    return {name: table[:, index] for index, name in enumerate(header)}
+
+
+# ----------------------------------------------------------------------------
+# Slew rate
+# ----------------------------------------------------------------------------
+
+def rising_crossing(time, value, level, after):
+    """Time at which value first rises through level at or after the given
+    time, interpolated between samples. None if it never does."""
+    for index in range(1, len(time)):
+        if time[index] < after:
+            continue
+        below, above = value[index - 1], value[index]
+        if below < level <= above:
+            fraction = (level - below) / (above - below)
+            return time[index - 1] + fraction * (time[index] - time[index - 1])
+    return None
+
+
+def slew_rate(time, value, start, low, high):
+    """Mean slope of a rising step between the levels low and high, in units
+    of value per unit of time.
+
+    The waveform must sit below low at start and rise through both levels
+    after it. A falling or incomplete step raises MeasureError.
+    """
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if not low < high:
+        raise MeasureError(f"levels must rise, got {low} and {high}")
+    if numpy.any(numpy.diff(time) <= 0.0):
+        raise MeasureError("time must increase")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start} outside the waveform")
+
+    initial = numpy.interp(start, time, value)
+    if initial >= low:
+        raise MeasureError(f"waveform at {initial:.4g} at the step, not below {low}")
+
+    first = rising_crossing(time, value, low, start)
+    if first is None:
+        raise MeasureError(f"waveform never rises through {low}")
+    second = rising_crossing(time, value, high, first)
+    if second is None:
+        raise MeasureError(f"waveform never rises through {high}")
+    return (high - low) / (second - first)
+
+
+# ----------------------------------------------------------------------------
+# gm/Id table
+# ----------------------------------------------------------------------------
+
+def efficiency(gate_drive, current):
+    """gm/Id against drain current from a gate sweep.
+
+    gate_drive is VGS for NMOS or VSG for PMOS, so the current rises with it.
+    Returns (current, gm/Id), ascending in current, over the points where
+    the current rises strictly.
+    """
+    gate_drive = numpy.asarray(gate_drive, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    order = numpy.argsort(gate_drive)
+    gate_drive, current = gate_drive[order], current[order]
+
+    keep = current > 0.0
+    gate_drive, current = gate_drive[keep], current[keep]
+    if len(current) < 3 or numpy.any(numpy.diff(current) <= 0.0):
+        raise MeasureError("drain current must be positive and rise with the gate drive")
+
+    ratio = numpy.gradient(numpy.log(current), gate_drive)
+    return current, ratio
