@@ -4,9 +4,13 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff pending clean
+.PHONY: all check test signoff pending clean stage
 
 all: model
+
+# whole IP in the gain-of-2 stage, both modes, typical corner
+stage:
+	signoff sim signoff/pigota.toml function --corner typical --out build/stage
 
 # unit tests of the project's own scripts
 test:

@@ -54,7 +54,7 @@ testbench or run that covers it. Findings raised while the design was built
 |      | request                                    |          |                                             |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | D3   | Fast devices hot at 1.08 V leave 0.42 V    | medium   | Wider loads and PMOS cascodes and a wider   | make crossings, doc/crossings.md         |
-|      | for the load and its cascode, the PMOS     |          | cascode bias diode, 66.6 dB at that         |                                          |
+|      | for the load and its cascode, the PMOS     |          | cascode bias diode, 65.8 dB at that         |                                          |
 |      | cascode is in triode and the fast gain is  |          | crossing                                    |                                          |
 |      | 60.7 dB                                    |          |                                             |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+

@@ -1,38 +1,119 @@
 # pigota
 
-pigota is a fully differential two-stage Miller OTA on IHP SG13G2 (sg13_lv,
-1.2 V) with a fast and a slow mode, for the 10-bit SAR ADC of a wearable
-patch. The circuit is hand-written SPICE in spice/, sized by the script in
-sizing/, with ngspice testbenches in benches/, the mode controller in rtl/,
-its stock-flow script in flow/ctrl/ and the Verilog-A model in model/. The
-datasheet is doc/datasheet.md.
+pigota is a fully differential two-stage Miller OTA on IHP SG13G2 (sg13_lv
+MOS, 1.2 V) with a fast and a slow mode, selected by pin. It drives the
+10-bit SAR ADC of a wearable patch: each output carries 1.5 pF of cap_cmim
+and swings 1 V differential around 0.6 V. Fast mode serves bioimpedance and
+ultrasound bursts, slow mode the optical heart-rate channel. The circuit is
+hand-written SPICE in spice/, its sizes come from the sizing script in
+sizing/, the testbenches are plain ngspice decks in benches/, and the mode
+controller is SystemVerilog in rtl/ with its stock-flow script in flow/ctrl/.
+The datasheet is doc/datasheet.md.
+
+```
+ MODE CLK RST_N                              VOCM (0.6 V)
+      |                                         |
+ +----+---------+ BIAS_FAST   +-----------------+--------------------------+
+ | pigota_ctrl  |--CC_SLOW--->| pigota_core                                |
+ +----+---------+             |  pigota_amp     NMOS pair, cascodes,       |
+     READY                    |                 split PMOS loads, M6/M7    |--> OUTP
+                              |  pigota_ccbank  Cc_fast, switched Cc_extra |--> OUTN
+ IREF 10 uA  +-------------+  |  pigota_cmfb    rhigh divider, 5T EA,      |
+  ---------->| pigota_bias |=>|                 start-up detector          |
+ BIAS_FAST-->| IB1 IB2 IB3 |  |                                            |
+             +-------------+  +--------------------------------------------+
+ INP, INN --> pigota_core
+```
+
+## Results
+
+The table gives every row of the specification with its limit, its value at
+the typical corner and its worst value over the four corners (typical,
+slow_hot, slow_cold, fast_cold). All figures are from `signoff sim` runs of
+the named testbench on the schematic with estimated wire loads; no layout
+exists yet. Power and the gain-of-2 function at the typical corner are
+specified there only.
+
+| Row | Testbench | Limit | Typical | Worst (corner) | Source |
+|---|---|---|---|---|---|
+| Fast-mode unity-gain bandwidth | ac_fast | ≥ 50 MHz | 130.8 MHz | 95.9 MHz (slow_hot) | schematic |
+| Slow-mode unity-gain bandwidth | ac_slow | ≥ 6 MHz | 14.6 MHz | 11.0 MHz (slow_hot) | schematic |
+| Fast-mode phase margin | ac_fast | ≥ 55° | 68.5° | 66.1° (fast_cold) | schematic |
+| Slow-mode phase margin | ac_slow | ≥ 55° | 75.7° | 71.8° (fast_cold) | schematic |
+| Fast-mode CM-loop phase margin | cmloop_fast | ≥ 45° | 64.6° | 60.6° (fast_cold) | schematic |
+| Slow-mode CM-loop phase margin | cmloop_slow | ≥ 45° | 74.6° | 70.9° (fast_cold) | schematic |
+| Fast-mode DC gain | ac_fast | ≥ 60 dB | 72.6 dB | 65.8 dB (slow_hot) | schematic |
+| Slow-mode DC gain | ac_slow | ≥ 60 dB | 75.3 dB | 70.4 dB (slow_hot) | schematic |
+| Fast-mode settling to 0.1 %, gain-of-2 stage | settle_fast | ≤ 120 ns | 32.1 ns | 42.9 ns (slow_hot) | schematic |
+| Fast-mode power | power | ≤ 1.3 mW | 1.058 mW | typical only | schematic |
+| Slow-mode power | power | ≤ 0.2 mW | 0.181 mW | typical only | schematic |
+| Gain error, gain-of-2 stage, both modes | function | ≤ 0.5 % (typical), ≤ 1 % | 0.079 % | 0.187 % (slow_hot) | schematic |
+| Start-up from a 1 µs supply ramp | startup | ≤ 5 µs | 1.01 µs | 1.04 µs (slow_cold) | schematic |
+| Verilog-A model against transistors | model | ≤ 15 % | not built yet | | |
+| Offset sigma, 30 samples (stretch) | offset | ≤ 3 mV | 1.87 mV | typical only | schematic |
+| Recovery after a change to fast mode (stretch) | modechange | ≤ 500 ns | 202 ns | 204 ns (slow_cold) | schematic |
+| Recovery after a change to slow mode (stretch) | modechange | ≤ 500 ns | 321 ns | 385 ns (slow_cold) | schematic |
+
+The mode controller's figures come from its own benches: 0 failures and 0
+unknown outputs in the Icarus bench and reset test, and after the stock
+OpenROAD flow 6.95 ns of setup slack, 0.10 ns of hold slack and 0 route
+violations (ctrl_sim and ctrl_flow).
 
 ## Required tools
 
-The image provides ngspice, OpenVAF, Icarus Verilog, Yosys (read_slang
-built in), OpenROAD with its ORFS flow under $FLOW_HOME, KLayout, Magic,
-netgen, the ihp-sg13g2 PDK under $PDK_ROOT and `signoff`, the project's
-sign-off command. `.ci/run` installs pytest and numpy into build/venv and
-stops when a tool is missing.
+The project needs ngspice, OpenVAF, Icarus Verilog, Yosys with read_slang,
+OpenROAD with the ORFS flow under $FLOW_HOME, KLayout, Magic, netgen, the
+ihp-sg13g2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off
+command, which is required. `.ci/run` stops when one of them is missing
+and installs pytest and numpy into build/venv.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means that every failing item is listed in
-signoff/pending, which CI prints.
+signoff/pending, which CI prints after the run.
 
 ## Test command
 
     make check
 
-`make check` builds the model and runs the unit tests, then `signoff run` on
-every configuration in signoff/, then prints signoff/pending. CI runs it
-through `.ci/run`.
+`make check` runs the unit tests with pytest, then `signoff run` on every
+configuration in signoff/, whole, and prints signoff/pending. It fails on
+SIGNOFF FAIL or SIGNOFF ERROR. CI runs it through `.ci/run`.
+
+## Getting started
+
+Two commands set everything up on a fresh machine with the tools above.
+The first runs the whole IP amplifying in the gain-of-2 stage at the typical
+corner, in both modes, and prints its figures. The second installs the
+Python packages and runs the tests and the whole sign-off.
+
+    make stage
+    bash .ci/run
 
 ## Other targets
 
 | Target | What it does |
 |---|---|
 | make size | Runs the sizing loop and writes spice/pigota_sizes.spice and sizing/history.csv |
+| make design | gm/gds, node-X capacitance and the EA diode current at slow_hot into doc/design_run.txt |
+| make crossings | Short benches at the crossings of the ranges into doc/crossings.md |
+| make plots | Datasheet plots at the typical corner into doc/img/ |
 | make test | Unit tests of the project's scripts |
 | make ctrl | Logic bench and reset test of the mode controller |
 | make ctrl-flow | Stock OpenROAD flow of the mode controller |
-| make model | Compiles model/pigota.va with OpenVAF |
+
+## Sizing
+
+sizing/size.py first sizes the pair, Cc_fast and M6 from the Miller
+relations at the targets (90 MHz unity-gain bandwidth, 110 V/µs
+differential slew rate and 60° phase margin, typical corner, fast mode),
+with the node-X capacitance in the second pole and the RHP zero kept at
+least ten times above the unity-gain frequency. It then retargets with the
+interpolating loop. Each iteration is one evaluation, made of an open-loop
+AC run and a short open-loop step in ngspice. The loop stops at the first
+evaluation whose three figures all reach their targets. After 20
+evaluations without that, it stops, leaves spice/pigota_sizes.spice
+unchanged and exits with status 1. With seed 1 the committed sizes came
+from the fourth evaluation (sizing/history.csv). The pair is held at its
+lower bound of six fingers, which keeps the tail node above 0.15 V at
+slow_cold and the offset sigma under 3 mV, so the bandwidth lands above its
+target.

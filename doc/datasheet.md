@@ -1,0 +1,233 @@
+# pigota datasheet
+
+## 1. Description
+
+pigota is a fully differential two-stage Miller OTA on IHP SG13G2, built
+from sg13_lv MOS, rhigh and cap_cmim and supplied at 1.2 V. It works from
+1.08 to 1.32 V and from −20 to 85 °C. Two speeds are selected by pin: fast
+mode for bioimpedance and ultrasound bursts and slow mode for the optical
+heart-rate channel. The amplifier drives the 10-bit SAR ADC of a wearable
+patch, with 1.5 pF on each output and a full scale of 1 V differential
+around 0.6 V.
+
+Every figure in this datasheet comes from the transistor schematic with
+estimated wire loads (kit cparasitic), simulated in ngspice by the named
+testbench through `signoff sim`. No layout has been drawn, so no figure
+comes from an extracted netlist, and the behavioural model is not written
+yet.
+
+## 2. Pins
+
+The analog top cell `pigota` has the pins below, in netlist order.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | 0 V |
+| INP, INN | input | Differential input, common mode at VOCM |
+| OUTP, OUTN | output | Differential output, 0.35 to 0.85 V each |
+| VOCM | input | Output common-mode reference, 0.6 V, drives gates only |
+| IREF | input | 10 µA reference current into an NMOS diode |
+| BIAS_FAST | input | 1 selects the fast-mode currents |
+| CC_SLOW | input | 1 connects Cc_extra |
+
+The mode controller `pigota_ctrl` drives BIAS_FAST and CC_SLOW. Its pins
+are listed below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | 20 MHz nominal, timing closed at 10 ns |
+| rst_n | input | Asynchronous reset, active low |
+| mode | input | 1 requests fast mode, synchronised inside |
+| bias_fast, cc_slow | output | To the analog top |
+| ready | output | 1 when the output can be sampled |
+
+## 3. Operation
+
+### 3.1 Modes
+
+The two controls give four states, of which the controller uses three.
+
+| BIAS_FAST | CC_SLOW | State |
+|---|---|---|
+| 1 | 0 | Fast |
+| 0 | 1 | Slow |
+| 1 | 1 | Transition, fast currents with the large Cc, stable |
+| 0 | 0 | Never driven |
+
+To enter fast mode BIAS_FAST rises first and CC_SLOW falls 4 clocks later.
+To enter slow mode CC_SLOW rises first and BIAS_FAST falls 4 clocks later.
+READY falls with a request and rises 6 clocks after the last step.
+
+### 3.2 Reset and READY
+
+Reset puts the controls in slow mode at once, without the 4-clock overlap,
+and clears READY. When reset is released a start-up count of 160 clocks
+(8 µs at 20 MHz) begins, which covers the 5 µs start-up limit and 500 ns of
+slow-mode recovery. READY rises at the end of the count without any
+request. A mode request made during the count is carried out at once, and
+READY then waits for both the count and the sequence.
+
+### 3.3 Start-up
+
+The amplifier starts from 0 V in any feedback connection. Where the inputs
+follow the outputs (unity feedback, or a slow supply ramp with the inputs
+joined to the outputs), a state exists with the pair off, both X nodes at
+VDD and the outputs at 0 V. A detector in the common-mode block sees the
+error amplifier steer more than twice the sense-side current into its
+reference side, and pulls both X nodes down through two small NMOS devices
+until the outputs rise. In normal operation the detector's output sits at
+about 50 mV and the pull-downs are off.
+
+## 4. Electrical characteristics
+
+The table gives every row of the specification. The worst value is taken
+over the corners typical (tt, 1.2 V, 27 °C), slow_hot (ss, 1.08 V, 85 °C,
+wcs passives), slow_cold (ss, 1.08 V, −20 °C, wcs) and fast_cold (ff,
+1.32 V, −20 °C, bcs).
+
+| Parameter | Testbench | Limit | Typical | Worst (corner) |
+|---|---|---|---|---|
+| Unity-gain bandwidth, fast | ac_fast | ≥ 50 MHz | 130.8 MHz | 95.9 MHz (slow_hot) |
+| Unity-gain bandwidth, slow | ac_slow | ≥ 6 MHz | 14.6 MHz | 11.0 MHz (slow_hot) |
+| Phase margin, fast | ac_fast | ≥ 55° | 68.5° | 66.1° (fast_cold) |
+| Phase margin, slow | ac_slow | ≥ 55° | 75.7° | 71.8° (fast_cold) |
+| CM-loop phase margin, fast | cmloop_fast | ≥ 45° | 64.6° | 60.6° (fast_cold) |
+| CM-loop phase margin, slow | cmloop_slow | ≥ 45° | 74.6° | 70.9° (fast_cold) |
+| DC gain, fast | ac_fast | ≥ 60 dB | 72.6 dB | 65.8 dB (slow_hot) |
+| DC gain, slow | ac_slow | ≥ 60 dB | 75.3 dB | 70.4 dB (slow_hot) |
+| Settling to 0.1 %, fast, gain of 2 | settle_fast | ≤ 120 ns | 32.1 ns | 42.9 ns (slow_hot) |
+| Supply power, fast, IREF included | power | ≤ 1.3 mW | 1.058 mW | typical only |
+| Supply power, slow, IREF included | power | ≤ 0.2 mW | 0.181 mW | typical only |
+| Gain error at ±0.25 V in, both modes | function | ≤ 0.5 % typical, ≤ 1 % | 0.079 % | 0.187 % (slow_hot) |
+| Start-up from a 1 µs ramp, gain-of-2 stage | startup | ≤ 5 µs | 1.01 µs | 1.04 µs (slow_cold) |
+| Offset sigma, 30 samples (stretch) | offset | ≤ 3 mV | 1.87 mV | typical only |
+| Recovery to 0.1 %, slow to fast (stretch) | modechange | ≤ 500 ns | 202 ns | 204 ns (slow_cold) |
+| Recovery to 0.1 %, fast to slow (stretch) | modechange | ≤ 500 ns | 321 ns | 385 ns (slow_cold) |
+
+The project adds three rows of its own, shown below with the same corners.
+
+| Parameter | Testbench | Limit | Typical | Worst (corner) |
+|---|---|---|---|---|
+| Start-up in unity feedback, 10 µs ramp, from the ramp's start | startup_unity | ≤ 15 µs | 9.84 µs | 9.94 µs (fast_cold) |
+| CM-loop phase margin with the reset-phase load, fast | cmloop_fast | ≥ 45° | 64.6° | 60.5° (fast_cold) |
+| CM-loop phase margin with the reset-phase load, slow | cmloop_slow | ≥ 45° | 74.4° | 70.6° (fast_cold) |
+
+The output common mode in the gain-of-2 stage lies between 0.593 and
+0.605 V at the four corners in both modes (function). In unity feedback
+with mismatch the output common mode has a sigma of 6.7 mV over the 30
+offset samples, and one sample sat 15 mV low. Settling and start-up
+include the slew of the 1 V output step at a slew rate of about 124 V/µs
+at the typical corner (size.py's open-loop step).
+
+The typical curves below come from `make plots`.
+
+![Open-loop response](img/open_loop.png)
+
+![Fast-mode settling](img/settle_fast.png)
+
+![Start-up in unity feedback](img/startup_unity.png)
+
+## 5. Application
+
+The amplifier is characterised in a capacitive gain-of-2 stage with Cs of
+1.0 pF and Cf of 0.5 pF from one 0.5 pF cmim unit, 1.5 pF of cmim on each
+output, inputs through kit rppd resistors with 0.5 ns edges and sg13_lv
+reset switches on non-overlapping phases. In reset the input switches hold
+both inputs at VOCM and a third switch shorts the outputs together; the
+input switches open first and the output short 2 ns later. With this reset
+no differential loop exists during reset, and the common-mode loop sees Cf
+in full on each output, which the reset-load rows cover.
+
+VOCM must be a low-impedance 0.6 V reference. IREF must be 10 µA from a
+source that follows the supply ramp. The two controls must follow the order
+of section 3.1, which pigota_ctrl guarantees.
+
+## 6. Circuit
+
+### 6.1 Stage 1
+
+An NMOS pair of 6 fingers (2 µm by 0.5 µm) sits on a tail of 7 units of
+IB1 (70 µA fast, 14 µA slow), of which one unit returns from the NMOS
+cascode bias. NMOS cascodes stand over the pair and PMOS cascodes under the
+loads. The NMOS cascode bias is a narrow replica standing on the tail node,
+so the pair keeps its VDS wherever the input common mode puts the tail.
+The PMOS cascode bias is a load replica under a narrow cascode diode. Each
+load has one fixed finger on VBP and five fingers that mirror the error
+amplifier's sense-side diode.
+
+### 6.2 Stage 2 and compensation
+
+Each side has a PMOS common-source device M6 of 17 fingers at L = 0.25 µm
+and an NMOS sink of 23 fingers against a diode of 2 on IB2 (about 290 µA a
+side fast, 45 µA slow). The Cc bank of each side holds Cc_fast, three cmim
+units of 10.1 µm in series with a 1.4 kΩ rppd nulling resistor, and
+Cc_extra, seven units of 10 µm behind transmission gates at both plates.
+When Cc_extra is out, both its plates are held at VOCM.
+
+### 6.3 Common-mode loop
+
+Each output is sensed by four rhigh segments of 27 µm (about 320 kΩ a leg
+at the typical corner), shunted by a 7 µm cmim. The error amplifier is a
+five-transistor stage with both loads diode-connected, so the sense-side
+current follows CMI both ways. Its tail is 3.875 IB3 units (39 µA fast,
+8 µA slow). The start-up detector compares a quarter of the reference-side
+diode's current with a quarter of the sense-side diode's current, doubled.
+
+### 6.4 Bias
+
+IREF flows into an NMOS diode of 5 units, and NMOS legs with series sg13_lv
+switches set the mode currents through 1:1 PMOS turn-arounds. IB1 and IB3
+switch in the same 5:1 ratio. IB2's slow leg is 1.2 units, which trims the
+slow-mode power.
+
+### 6.5 Operating point at slow_hot
+
+The small-signal parameters at slow_hot in fast mode come from
+`make design` (schematic) and are listed below.
+
+| Device | Id | gm | gm/gds |
+|---|---|---|---|
+| M1 (pair) | 27.9 µA | 393 µS | 13.9 |
+| M1C (NMOS cascode) | 27.9 µA | 454 µS | 8.1 |
+| M3F (fixed load) | 5.5 µA | 55 µS | 20.7 |
+| M3M (mirrored load) | 22.3 µA | 241 µS | 25.0 |
+| M3C (PMOS cascode) | 27.9 µA | 311 µS | 45.9 |
+| M6 | 287 µA | 2.96 mS | 39.9 |
+| M7 | 287 µA | 2.88 mS | 24.1 |
+
+Node X carries 115 fF without Cc in fast mode (94 fF of it is Cgs of M6)
+and 73 fF in slow mode. With CMI swept from 0.55 to 0.65 V the sense-side
+diode current of the error amplifier runs from 12.2 to 24.6 µA in fast mode
+and from 2.2 to 6.2 µA in slow mode, through the balance at VOCM.
+
+## 7. Sizing
+
+The pair, Cc_fast and M6 come from sizing/size.py, which applies the Miller
+relations with the node-X capacitance and then retargets unity-gain
+bandwidth, slew rate and phase margin with monomial interpolants fitted to
+every earlier ngspice result, after Kuo, Chen and Parng, "An Automatic
+Synthesizer for CMOS Operational Amplifiers", sections 4 and 5. Its fourth
+evaluation met the targets at the typical corner with 130.8 MHz, 123.6 V/µs
+and 68.5°. The other sizes are fixed in the script with their reasons.
+
+## 8. Crossings
+
+The shortest benches were also run once at the crossings of the ranges
+(ff at 1.08 V and 85 °C, ss at 1.32 V and −20 °C, ss hot with bcs passives,
+ff cold with wcs passives), outside CI, by `make crossings`. The lowest
+figures there were 65.7 dB of fast-mode gain (ss hot with bcs passives),
+64.3° of fast-mode phase margin and 61.8° of fast-mode CM-loop margin (both
+ff at 1.08 V and 85 °C), and every row held.
+
+## 9. Verification status
+
+The four corners above ran every testbench of the specification except the
+model, plus the project's start-up and reset-load rows. The mismatch run
+has 30 samples at the typical corner only. The following were not run or
+not built: the layout and its extraction, the Verilog-A model and its
+agreement with the transistors, noise, and a mode change driven by the
+controller's synthesised cells (the mode-change bench drives the controls
+from clocked sources in the controller's order). At slow_cold ngspice
+reaches the operating point of the AC benches only through its transient
+fallback.
