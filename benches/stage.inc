@@ -28,8 +28,8 @@ XCLN   OUTN  VSS   cap_cmim w=31.6u l=31.6u
 
 * ---- reset switches ---------------------------------------------------------
 * The inputs go to VOCM and the outputs are shorted together, so the input
-* common mode never follows the outputs (see the datasheet on start-up). The
-* input switches open first, on R1, and the output short 2 ns later, on R2.
+* common mode is set from outside (pigota datasheet, section 5). The input
+* switches open first, on R1, and the output short 2 ns later, on R2.
 XR1NP  INP   R1    VOCM  VSS   sg13_lv_nmos w=1u l=0.13u ng=1
 XR1PP  INP   R1B   VOCM  VDRV  sg13_lv_pmos w=2u l=0.13u ng=1
 XR1NN  INN   R1    VOCM  VSS   sg13_lv_nmos w=1u l=0.13u ng=1

@@ -2,7 +2,10 @@
 # test_sizing.py  sizing engine unit tests
 # ----------------------------------------------------------------------------
 import csv
+import importlib.util
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -57,6 +60,43 @@ def test_eq1_is_the_c1_free_case(phase, m):
 def test_compensation_without_solution(phase, m):
     with pytest.raises(ValueError):
         miller.compensation(phase, m, 2e-12, 0.1e-12)
+
+
+# Known answers of the compensation relation, hand values as above. Returns
+# the cases that a given copy of the relations gets wrong.
+def compensation_misses(module):
+    cases = [((60.0, 12.0, 2e-12, 0.0), 0.35360e-12),
+             ((60.0, 12.0, 2e-12, 0.15e-12), 0.48866e-12)]
+    misses = []
+    for arguments, expected in cases:
+        cc = module.compensation(*arguments)
+        if not math.isclose(cc, expected, rel_tol=0.01):
+            misses.append((arguments, cc, expected))
+        if not math.isclose(module.phase_margin(cc, *arguments[1:]), arguments[0], abs_tol=1e-6):
+            misses.append((arguments, "round trip", arguments[0]))
+    return misses
+
+
+def load_copy(folder):
+    spec = importlib.util.spec_from_file_location("miller_copy", folder / "sizing" / "miller.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_relations_pass_known_answers():
+    assert compensation_misses(miller) == []
+
+
+def test_misscaled_cc_relation_is_caught(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    shutil.copytree(root / "sizing", tmp_path / "sizing")
+    patch = CASES / "miller_cc_misscaled.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    misses = compensation_misses(load_copy(tmp_path))
+    values = [(cc, expected) for _, cc, expected in misses if cc != "round trip"]
+    assert len(values) == 2 and len(misses) == 4
+    assert all(cc == pytest.approx(2 * expected, rel=0.01) for cc, expected in values)
 
 
 def test_device_ratios():

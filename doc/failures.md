@@ -17,8 +17,8 @@ outputs at DC.
 Fix: the input common mode is always set from outside. The AC benches bias
 the inputs at 0.6 V through the kit source resistors (the circuit is
 symmetric, so Vod stays at zero without a DC loop), and the gain-of-2 stage
-resets its inputs to VOCM instead of to its outputs. The datasheet states
-the requirement.
+resets its inputs to VOCM instead of to its outputs. The start-up detector
+of entry 5 later removed the state itself.
 
 ## 2. PMOS cascode bias left the loads in triode
 
