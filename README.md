@@ -117,3 +117,10 @@ from the fourth evaluation (sizing/history.csv). The pair is held at its
 lower bound of six fingers, which keeps the tail node above 0.15 V at
 slow_cold and the offset sigma under 3 mV, so the bandwidth lands above its
 target.
+
+The unit tests hold the loop to four cases. An analytic plant with coupled
+power laws must converge within 15 evaluations (seed 1 takes 13). A copy of
+the Miller relations with the Cc root mis-scaled by a factor of 2, made by
+a patch that the test applies, must fail the known answers. The worst-case
+pick is checked with unequal corners in every order, and a garbled, empty,
+failed or missing ngspice log must raise an error.
