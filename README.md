@@ -8,6 +8,7 @@ ultrasound bursts, slow mode the optical heart-rate channel. The circuit is
 hand-written SPICE in spice/, its sizes come from the sizing script in
 sizing/, the testbenches are plain ngspice decks in benches/, and the mode
 controller is SystemVerilog in rtl/ with its stock-flow script in flow/ctrl/.
+The behavioural model for OpenVAF is model/pigota.va.
 The datasheet is doc/datasheet.md.
 
 ```
@@ -31,7 +32,9 @@ The table gives every row of the specification with its limit, its value at
 the typical corner and its worst value over the four corners (typical,
 slow_hot, slow_cold, fast_cold). All figures are from `signoff sim` runs of
 the named testbench on the schematic with estimated wire loads; no layout
-exists yet. Power and the gain-of-2 function at the typical corner are
+exists yet. The model row compares the Verilog-A model (model/pigota.va),
+with parameters fitted from block runs at the same corner, against the
+schematic. Power and the gain-of-2 function at the typical corner are
 specified there only.
 
 | Row | Testbench | Limit | Typical | Worst (corner) | Source |
@@ -49,7 +52,7 @@ specified there only.
 | Slow-mode power | power | ≤ 0.2 mW | 0.181 mW | typical only | schematic |
 | Gain error, gain-of-2 stage, both modes | function | ≤ 0.5 % (typical), ≤ 1 % | 0.079 % | 0.187 % (slow_hot) | schematic |
 | Start-up from a 1 µs supply ramp | startup | ≤ 5 µs | 1.01 µs | 1.04 µs (slow_cold) | schematic |
-| Verilog-A model against transistors | model | ≤ 15 % | not built yet | | |
+| Verilog-A model against transistors, fast-mode settling | model | ≤ 15 % | 0.10 % | 1.16 % (slow_cold) | model and schematic |
 | Offset sigma, 30 samples (stretch) | offset | ≤ 3 mV | 1.87 mV | typical only | schematic |
 | Recovery after a change to fast mode (stretch) | modechange | ≤ 500 ns | 202 ns | 204 ns (slow_cold) | schematic |
 | Recovery after a change to slow mode (stretch) | modechange | ≤ 500 ns | 321 ns | 385 ns (slow_cold) | schematic |

@@ -12,9 +12,9 @@ around 0.6 V.
 
 Every figure in this datasheet comes from the transistor schematic with
 estimated wire loads (kit cparasitic), simulated in ngspice by the named
-testbench through `signoff sim`. No layout has been drawn, so no figure
-comes from an extracted netlist, and the behavioural model is not written
-yet.
+testbench through `signoff sim`, unless it is marked as coming from the
+behavioural model of section 9. No layout has been drawn, so no figure comes
+from an extracted netlist.
 
 ## 2. Pins
 
@@ -101,15 +101,17 @@ wcs passives), slow_cold (ss, 1.08 V, −20 °C, wcs) and fast_cold (ff,
 | Supply power, slow, IREF included | power | ≤ 0.2 mW | 0.181 mW | typical only |
 | Gain error at ±0.25 V in, both modes | function | ≤ 0.5 % typical, ≤ 1 % | 0.079 % | 0.187 % (slow_hot) |
 | Start-up from a 1 µs ramp, gain-of-2 stage | startup | ≤ 5 µs | 1.01 µs | 1.04 µs (slow_cold) |
+| Model against transistors, fast-mode settling | model | ≤ 15 % | 0.10 % | 1.16 % (slow_cold) |
 | Offset sigma, 30 samples (stretch) | offset | ≤ 3 mV | 1.87 mV | typical only |
 | Recovery to 0.1 %, slow to fast (stretch) | modechange | ≤ 500 ns | 202 ns | 204 ns (slow_cold) |
 | Recovery to 0.1 %, fast to slow (stretch) | modechange | ≤ 500 ns | 321 ns | 385 ns (slow_cold) |
 
-The project adds three rows of its own, shown below with the same corners.
+The project adds four rows of its own, shown below with the same corners.
 
 | Parameter | Testbench | Limit | Typical | Worst (corner) |
 |---|---|---|---|---|
 | Start-up in unity feedback, 10 µs ramp, from the ramp's start | startup_unity | ≤ 15 µs | 9.84 µs | 9.94 µs (fast_cold) |
+| Settling of the model with its fitted parameters (model) | model | ≤ 120 ns | 32.1 ns | 42.5 ns (slow_hot) |
 | CM-loop phase margin with the reset-phase load, fast | cmloop_fast | ≥ 45° | 64.6° | 60.5° (fast_cold) |
 | CM-loop phase margin with the reset-phase load, slow | cmloop_slow | ≥ 45° | 74.4° | 70.6° (fast_cold) |
 
@@ -220,13 +222,85 @@ figures there were 65.7 dB of fast-mode gain (ss hot with bcs passives),
 64.3° of fast-mode phase margin and 61.8° of fast-mode CM-loop margin (both
 ff at 1.08 V and 85 °C), and every row held.
 
-## 9. Verification status
+## 9. Behavioural model
 
-The four corners above ran every testbench of the specification except the
-model, plus the project's start-up and reset-load rows. The mismatch run
+model/pigota.va is a Verilog-A model for OpenVAF with the pins VDD, VSS,
+INP, INN, OUTP, OUTN, VOCM, IREF and MODE. MODE is a continuous input, read
+as m = V(MODE)/V(VDD) and clipped to 0 (slow) and 1 (fast). In the gain-of-2
+stage it takes the place of the IP through model/pigota_model.spice, which
+ties MODE to BIAS_FAST and leaves CC_SLOW open. The model is continuous in
+time, and its poles are built from ddt on two internal nodes.
+
+    vid = V(INP) - V(INN)
+    C dv1/dt = SR C tanh(2 pi A0 fp1 vid / SR) - 2 pi fp1 C v1     (C = 1 pF scale)
+    dv2/dt   = 2 pi fp2 (v1 - v2)
+    V(OUTP)  = V(VOCM) + v2/2 and V(OUTN) = V(VOCM) - v2/2, each behind rout
+
+For small signals this gives A0 / ((1 + s/2 pi fp1)(1 + s/2 pi fp2)), and for
+a large input the differential output slews at SR. Each input carries Cin
+to VSS, and IREF sees riref to VSS. The model draws no supply current and
+has no output swing limit. A0, fp1, fp2 and SR are interpolated
+geometrically between the two modes (P = P_slow (P_fast/P_slow)^m), and Cin
+linearly.
+
+The parameters are listed below with the figure that each comes from. Every
+fitted figure comes from block runs of the transistor schematic that the
+model testbench makes at the same corner. The open-loop AC and step runs
+use the loads of ac_fast and ac_slow (1.5 pF of cmim and the gain-of-2
+network on each output).
+
+| Parameter | Meaning | Unit | Source |
+|---|---|---|---|
+| gain_fast, gain_slow | DC differential gain A0 | V/V | Open-loop AC at 1 Hz |
+| fp1_fast, fp1_slow | Dominant pole | Hz | Fit of log magnitude and phase of the open-loop AC from UGB/30 to UGB, with A0 held |
+| fp2_fast, fp2_slow | Second pole | Hz | Same fit, at most 100 times the UGB |
+| slew_fast, slew_slow | Differential slew rate SR | V/s | Open-loop 0.4 V differential step, mean slope of Vod from 0.2 to 0.6 V, corrected for the tanh at the held input |
+| cin_fast, cin_slow | Input capacitance per pin | F | Imaginary part of the input admittance at UGB/3 in the open-loop AC |
+| rout | Output resistance per pin | Ω | Fixed at 10 Ω, which puts its pole with the load above 5 GHz |
+| riref | IREF load | Ω | Fixed at 50 kΩ |
+
+The fitted fast-mode parameters at the four corners are given below, with
+the model's own unity-gain frequency and the transistors' UGB and phase
+margin from the same AC run.
+
+| Corner | A0 | fp1 | fp2 | Model UGB | SR | Cin | Transistor UGB, PM |
+|---|---|---|---|---|---|---|---|
+| typical | 72.6 dB | 32.0 kHz | 339 MHz | 128.0 MHz | 123.7 V/µs | 49.3 fF | 130.7 MHz, 68.4° |
+| slow_hot | 65.8 dB | 51.6 kHz | 265 MHz | 94.6 MHz | 100.1 V/µs | 47.7 fF | 95.8 MHz, 70.0° |
+| slow_cold | 73.3 dB | 26.6 kHz | 375 MHz | 117.5 MHz | 93.0 V/µs | 49.0 fF | 120.6 MHz, 71.6° |
+| fast_cold | 75.7 dB | 30.3 kHz | 416 MHz | 171.0 MHz | 151.5 V/µs | 51.6 fF | 176.7 MHz, 66.1° |
+
+The slow-mode parameters are fitted in the same way and are given below.
+They are not compared with the transistors in any run. At slow_cold the
+transistors' phase lag at unity gain is under 90°, so fp2 stands at its
+ceiling and the model's UGB is 14.4 MHz against the transistors' 21.0 MHz.
+
+| Corner | A0 | fp1 | fp2 | Model UGB | SR | Cin | Transistor UGB, PM |
+|---|---|---|---|---|---|---|---|
+| typical | 75.3 dB | 2.57 kHz | 58.0 MHz | 14.5 MHz | 9.52 V/µs | 38.5 fF | 14.6 MHz, 75.7° |
+| slow_hot | 70.4 dB | 3.32 kHz | 80.9 MHz | 10.9 MHz | 7.95 V/µs | 37.2 fF | 11.0 MHz, 82.1° |
+| slow_cold | 77.0 dB | 2.04 kHz | 2100 MHz | 14.4 MHz | 6.65 V/µs | 38.3 fF | 21.0 MHz, 95.7° |
+| fast_cold | 79.7 dB | 2.12 kHz | 62.2 MHz | 19.6 MHz | 11.6 V/µs | 40.5 fF | 20.0 MHz, 71.8° |
+
+The model testbench then runs the settle_fast deck twice, once with the
+transistors and once with the model in the place of the IP, with the same
+stage, sources and measures. The results are given below. The
+specification requires agreement within 15 %.
+
+| Corner | Transistors (schematic) | Model | Difference |
+|---|---|---|---|
+| typical | 32.10 ns | 32.07 ns | 0.10 % |
+| slow_hot | 42.92 ns | 42.47 ns | 1.04 % |
+| slow_cold | 38.06 ns | 37.62 ns | 1.16 % |
+| fast_cold | 24.36 ns | 24.27 ns | 0.36 % |
+
+## 10. Verification status
+
+The four corners above ran every testbench of the specification, plus the
+project's start-up, reset-load and model-settling rows. The mismatch run
 has 30 samples at the typical corner only. The following were not run or
-not built: the layout and its extraction, the Verilog-A model and its
-agreement with the transistors, noise, and a mode change driven by the
+not built: the layout and its extraction, a slow-mode comparison of the
+model with the transistors, noise, and a mode change driven by the
 controller's synthesised cells (the mode-change bench drives the controls
 from clocked sources in the controller's order). At slow_cold ngspice
 reaches the operating point of the AC benches only through its transient
