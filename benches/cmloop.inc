@@ -14,10 +14,12 @@ IREF   0     IREF  10u
 VBF    BF    0     {vctl_fast}
 VCS    CS    0     {vctl_slow}
 
-* ---- inputs held at 0.6 V through the kit resistor --------------------------
+* ---- inputs at 0.6 V through the kit resistor while amplifying ------------
 VSP    SP    0     0.6
-XRSP   SP    INP   VSS   rppd w=1u l=3.6u
-XRSN   SP    INN   VSS   rppd w=1u l=3.6u
+XRSP   SP    RIP   VSS   rppd w=1u l=3.6u
+XRSN   SP    RIN   VSS   rppd w=1u l=3.6u
+XSIP   RIP   RGB   INP   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
+XSIN   RIN   RGB   INN   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
 
 * ---- the IP with its loop opened between CMS and CMI ------------------------
 XCORE  VDD VSS INP INN OUTP OUTN VOCM CMS CMI IB1 IB2 IB3 CS  pigota_core
@@ -28,17 +30,25 @@ IINJ   0     CMS   dc 0 ac 0
 * ---- loads: SAR DAC and the gain-of-2 network -------------------------------
 XCLP   OUTP  VSS   cap_cmim w=31.6u l=31.6u
 XCLN   OUTN  VSS   cap_cmim w=31.6u l=31.6u
-XCFP   OUTP  AP    cap_cmim w=18.2u l=18.2u
-XCFN   OUTN  AN    cap_cmim w=18.2u l=18.2u
+XCFP   OUTN  AP    cap_cmim w=18.2u l=18.2u
+XCFN   OUTP  AN    cap_cmim w=18.2u l=18.2u
 XCSP1  AP    VSS   cap_cmim w=18.2u l=18.2u
 XCSP2  AP    VSS   cap_cmim w=18.2u l=18.2u
 XCSN1  AN    VSS   cap_cmim w=18.2u l=18.2u
 XCSN2  AN    VSS   cap_cmim w=18.2u l=18.2u
-* the input switch is off while amplifying and sets only the DC; in reset
-* it holds the far plate of Cf at VOCM, so Cf loads the output in full
+XRSTP  AP    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+XRSTN  AN    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+
+* in reset the stage's switches join each Cs node to the opposite output
+* and the amplifier's inputs sit on the Cs nodes, so Cs loads the outputs
 VRG    RG    0     {reset_load*vdd}
-XRSTP  AP    RG    VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
-XRSTN  AN    RG    VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
+VRGB   RGB   0     {(1-reset_load)*vdd}
+XRNP   AP    RG    OUTN  VSS   sg13_lv_nmos w=8u  l=0.13u ng=4
+XRPP   AP    RGB   OUTN  VDD   sg13_lv_pmos w=16u l=0.13u ng=8
+XRNN   AN    RG    OUTP  VSS   sg13_lv_nmos w=8u  l=0.13u ng=4
+XRPN   AN    RGB   OUTP  VDD   sg13_lv_pmos w=16u l=0.13u ng=8
+XSAP   AP    RG    INP   VSS   sg13_lv_nmos w=1u  l=0.13u ng=1
+XSAN   AN    RG    INN   VSS   sg13_lv_nmos w=1u  l=0.13u ng=1
 
 * starting point for the operating point; without it gmin and source
 * stepping fail and ngspice falls back to a transient operating point

@@ -9,7 +9,6 @@ VDRV   VDRV  0     {vdd}
 VOCM   VOCM  0     0.6
 IREF   0     IREF  10u
 VR1    R1C   0     pwl(0 {vdd} 100n {vdd} {100n+edge} 0)
-VR2    R2C   0     pwl(0 {vdd} 102n {vdd} {102n+edge} 0)
 VSP    SP    0     pwl(0 0.6 150n 0.6 {150n+edge} {0.6+vin/2})
 VSN    SN    0     pwl(0 0.6 150n 0.6 {150n+edge} {0.6-vin/2})
 

@@ -9,7 +9,6 @@ VDRV   VDRV  0     {vdd}
 VOCM   VOCM  0     0.6
 IREF   0     IREF  {iref}
 VR1    R1C   0     pwl(0 {vdd} {trel} {vdd} {trel+edge} 0)
-VR2    R2C   0     pwl(0 {vdd} {trel+2n} {vdd} {trel+2n+edge} 0)
 VSP    SP    0     0.6
 VSN    SN    0     0.6
 

@@ -13,7 +13,6 @@ VGS    GS    0     pwl(0 0 {tramp} {(1-fast)*vdd})
 
 * reset held through the ramp and released 0.1 us after it, input at zero
 VR1    R1C   0     pwl(0 0 {tramp} {vdd} {trel} {vdd} {trel+edge} 0)
-VR2    R2C   0     pwl(0 0 {tramp} {vdd} {trel+2n} {vdd} {trel+2n+edge} 0)
 VSP    SP    0     pwl(0 0 {tramp} 0.6)
 VSN    SN    0     pwl(0 0 {tramp} 0.6)
 

@@ -5,19 +5,20 @@ Design review
 The plan was reviewed before design work against the specification. The
 table below holds each finding with its failing case, severity, fix and the
 testbench or run that covers it. Findings raised while the design was built
-(D) and those of a second reading of the plan (S) are added at the end.
+(D), those of a second reading of the plan (S) and those of the review of the
+changed plan (C) are added at the end.
 
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | Ref  | Failing case                               | Severity | Fix or reason for none                      | Covered by                               |
 +======+============================================+==========+=============================================+==========================================+
-| R1   | A 0.5 V step from Vod = 0 at a gain of 2   | high     | Reset released at 0 V, input held at        | settle_fast prints settle_ns, vod_final, |
-|      | asks for 1.0 V differential, past the      |          | -0.25 V, timed step to +0.25 V. Cs 1.0 pF   | vod_before and the output extremes       |
-|      | rails at 1.08 V                            |          | and Cf 0.5 pF from one 0.5 pF unit          |                                          |
+| R1   | A 0.5 V step from Vod = 0 at a gain of 2   | high     | Reset released at 0 V, input held at -0.25  | settle_fast prints settle_ns, vod_final, |
+|      | asks for 1.0 V differential, past the      |          | V, timed step to +0.25 V. Cs 1.0 pF and Cf  | vod_before and the output extremes       |
+|      | rails at 1.08 V                            |          | 0.5 pF from one 0.5 pF unit                 |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | R2   | Two plain stages give 37 to 47 dB          | high     | Stage 1 cascoded on both sides              | ac_fast, ac_slow gain_db at every corner |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| R3   | C1 = 0.25 Cc gives p2/UGB of 1.72 and      | medium   | C1 kept in the second-pole relation of the  | ac_fast pm_deg at every corner           |
-|      | 55.3 deg extracted at fast_cold            |          | sizing script, m = 12, and a nulling        |                                          |
+| R3   | C1 = 0.25 Cc gives p2/UGB of 1.72 and 55.3 | medium   | C1 kept in the second-pole relation of the  | ac_fast pm_deg at every corner           |
+|      | deg extracted at fast_cold                 |          | sizing script, m = 12, and a nulling        |                                          |
 |      |                                            |          | resistor in series with Cc_fast             |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | R4   | Whole load mirrored (k = 5/3) puts the CM  | medium   | Load split into a fixed part on IB1 and a   | cmloop_fast, cmloop_slow pm_deg at every |
@@ -27,31 +28,13 @@ testbench or run that covers it. Findings raised while the design was built
 | R5   | A mirror-loaded EA regulates one way only, | high     | Both EA loads are diodes, and the stage-1   | startup prints the final output common   |
 |      | output CM left near 0.50 V                 |          | loads mirror the sense-side diode           | mode                                     |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| D1   | Inputs tied to outputs at DC (probe        | high     | Input common mode always set from outside:  | ac benches bias the inputs at 0.6 V;     |
-|      | inductor loop, unity-gain reset) leave a   |          | the gain-of-2 stage resets its inputs to    | settle_fast, function and startup use    |
-|      | stable state with the outputs at 0.35 V    |          | VOCM; stated in the datasheet               | the VOCM reset                           |
+| D1   | Inputs tied to outputs at DC (probe        | high     | First the stage reset its inputs to VOCM;   | startup_unity and startup at every       |
+|      | inductor loop, unity-gain reset) leave a   |          | the start-up detector of S1 now removes the | corner                                   |
+|      | stable state with the outputs at 0.35 V    |          | state, and the stage resets across Cf (C1)  |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | D2   | A cascode bias diode fed from IB1 moves    | high     | NMOS cascode bias stands on the tail node,  | ac_slow gain_db at every corner          |
 |      | 5:1 with the mode and starves the pair in  |          | PMOS cascode bias from a load replica       |                                          |
 |      | slow mode (44 dB)                          |          |                                             |                                          |
-+------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| S1   | Unity feedback or a slow supply ramp with  | high     | A start-up detector in the CMFB block       | startup_unity at every corner; planted   |
-|      | the inputs following the outputs from 0 V: |          | compares EREF with twice the sense-side     | fault on the pull-down gates             |
-|      | the pair is off, the fixed loads hold X at |          | current and drives NMOS pull-downs on both  |                                          |
-|      | VDD, M6 stays off and the outputs stay at  |          | X nodes                                     |                                          |
-|      | 0 V (0.3 uV after a 10 us ramp at the      |          |                                             |                                          |
-|      | typical corner)                            |          |                                             |                                          |
-+------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| S2   | A reset with a switch across Cf puts Cs on | high     | The stage resets its inputs to VOCM and     | cmloop_fast and cmloop_slow              |
-|      | the output and cuts the margin to about 40 |          | shorts its outputs (D1), so no differential | pm_reset_deg, rows cm_pm_reset_fast and  |
-|      | deg, while the AC bench reads only the     |          | loop exists in reset. The common-mode loop  | cm_pm_reset_slow                         |
-|      | amplify phase                              |          | is also measured with the reset load        |                                          |
-+------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| S3   | Reset in fast mode selects slow mode at    | high     | Reset clears READY, and its release starts  | ctrl_sim, bench and reset test           |
-|      | once and the output needs over 300 ns.     |          | a count of 160 clocks (8 us at 20 MHz)      |                                          |
-|      | READY high after reset passes a wrong      |          | after which READY rises without a request   |                                          |
-|      | sample, READY low never rises without a    |          |                                             |                                          |
-|      | request                                    |          |                                             |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | D3   | Fast devices hot at 1.08 V leave 0.42 V    | medium   | Wider loads and PMOS cascodes and a wider   | make crossings, doc/crossings.md         |
 |      | for the load and its cascode, the PMOS     |          | cascode bias diode, 65.8 dB at that         |                                          |
@@ -61,4 +44,45 @@ testbench or run that covers it. Findings raised while the design was built
 | D4   | Slow-mode power of 0.241 mW, the stage-2   | medium   | IB2's slow leg is 1.2 units, 0.180 mW       | power.slow_mw at the typical corner      |
 |      | sinks running 50 % rich against their      |          |                                             |                                          |
 |      | diode                                      |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| D5   | With the reset across Cf the input common  | high     | Error amplifier at twice its current with   | cmloop pm_reset_deg, rows                |
+|      | mode follows the output, and an inner      |          | eight diode fingers and a wider pair; IB2's | cm_pm_reset_fast and cm_pm_reset_slow    |
+|      | positive loop through the tail cuts the CM |          | slow leg trimmed to hold slow power         |                                          |
+|      | margin in reset to 43.4 deg at fast_cold   |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| S1   | Unity feedback or a slow supply ramp with  | high     | A start-up detector in the CMFB block       | startup_unity at every corner; planted   |
+|      | the inputs following the outputs from 0 V: |          | compares EREF with twice the sense-side     | fault on the pull-down gates             |
+|      | the pair is off, the fixed loads hold X at |          | current and drives NMOS pull-downs on both  |                                          |
+|      | VDD, M6 stays off and the outputs stay at  |          | X nodes                                     |                                          |
+|      | 0 V (0.3 uV after a 10 us ramp at the      |          |                                             |                                          |
+|      | typical corner)                            |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| S2   | A reset with a switch across Cf puts Cs on | high     | Since C1 the stage resets across Cf, so the | ac_reset_fast and ac_reset_slow pm_deg,  |
+|      | the output and cuts the margin to about 40 |          | case applies. The reset switches are 8 um   | rows pm_reset_fast and pm_reset_slow;    |
+|      | deg, while the AC bench reads only the     |          | and 16 um wide, and the reset-phase loop is | cmloop pm_reset_deg                      |
+|      | amplify phase                              |          | measured with Cs behind the switches        |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| S3   | Reset in fast mode selects slow mode at    | high     | Reset clears READY, and its release starts  | ctrl_sim, bench and reset test           |
+|      | once and the output needs over 300 ns.     |          | a count of 160 clocks (8 us at 20 MHz)      |                                          |
+|      | READY high after reset passes a wrong      |          | after which READY rises without a request   |                                          |
+|      | sample, READY low never rises without a    |          |                                             |                                          |
+|      | request                                    |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| C1   | A 2 mV input offset with the inputs reset  | high     | Reset across Cf (each input to its opposite | function and settle_offset with 5.6 mV   |
+|      | to VOCM and the outputs shorted: the open  |          | output), so the offset is stored on Cs      | of either sign, rows function_offset and |
+|      | loop splits the X nodes, the short carries |          |                                             | settle_offset                            |
+|      | the stage-2 current, Cf stores 0.356 V,    |          |                                             |                                          |
+|      | and the gain error is 2.87 % at slow_hot   |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| C2   | READY counts clocks, so a faster clock     | medium   | The datasheet states a clock of at most 20  | none; a stated limit                     |
+|      | than 20 MHz raises READY before the output |          | MHz                                         |                                          |
+|      | settles (at 50 MHz 185 ns early)           |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| C3   | rst_n timing against the supply is         | medium   | The datasheet requires rst_n from a supply  | none; a stated requirement               |
+|      | unstated: a brown-out without reset keeps  |          | monitor that holds it low below 1.08 V      |                                          |
+|      | READY high while the outputs move          |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| C4   | At a slow-to-fast change the output common | low      | Accepted; the datasheet states it, and      | modechange at every corner               |
+|      | mode dips 118 mV at fast_cold and the      |          | recovery stays within the stretch row       |                                          |
+|      | start-up detector fires for a few ns       |          |                                             |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+

@@ -40,8 +40,11 @@ module pigota(vdd, vss, inp, inn, outp, outn, vocm, iref, mode);
     analog begin
 
         // ---- mode blend, geometric between the two modes -------------------
+        // A hard clip at the rails puts a kink in the derivative right at
+        // the operating point and stalls the transient, so the limit is a
+        // tanh, within 5e-5 of 0 and 1 at the rails.
         share = V(mode, vss) / max(V(vdd, vss), 0.1);
-        share = min(max(share, 0.0), 1.0);
+        share = 0.5 + 0.5 * tanh(10.0 * (share - 0.5));
         gain = gain_slow * pow(gain_fast / gain_slow, share);
         fp1  = fp1_slow  * pow(fp1_fast  / fp1_slow,  share);
         fp2  = fp2_slow  * pow(fp2_fast  / fp2_slow,  share);

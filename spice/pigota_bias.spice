@@ -13,9 +13,9 @@ XS1S   P1    VDD   L1S   VSS  sg13_lv_nmos w=2u  l=0.13u ng=1
 XL1F   L1F   IREF  VSS   VSS  sg13_lv_nmos w=8u  l=2u ng=4
 XS1F   P1    BIAS_FAST L1F VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-* IB2's slow leg is 1.2 units: the stage-2 sinks run rich against their
+* IB2's slow leg is 1.05 units: the stage-2 sinks run rich against their
 * diode at the higher VDS, and slow-mode power sets their current
-XL2S   L2S   IREF  VSS   VSS  sg13_lv_nmos w=2.4u l=2u ng=1
+XL2S   L2S   IREF  VSS   VSS  sg13_lv_nmos w=2.1u l=2u ng=1
 XS2S   P2    VDD   L2S   VSS  sg13_lv_nmos w=2u  l=0.13u ng=1
 XL2F   L2F   IREF  VSS   VSS  sg13_lv_nmos w=20u l=2u ng=10
 XS2F   P2    BIAS_FAST L2F VSS sg13_lv_nmos w=4u l=0.13u ng=2

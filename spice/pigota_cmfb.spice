@@ -20,16 +20,19 @@ XCP    OUTP  CMS   cap_cmim w=7u l=7u
 XCN    OUTN  CMS   cap_cmim w=7u l=7u
 
 * ---- error amplifier --------------------------------------------------------
-* tail is 3.875 IB3 units (39 uA fast, 8 uA slow), which balances the
-* loads with CMI on VOCM
+* tail is 7.75 IB3 units (78 uA fast, 16 uA slow), which balances the
+* loads with CMI on VOCM. The current is twice what the loads need: with
+* eight diode fingers the mirror pole sits well above the CM crossover, which
+* the reset phase needs because the inputs then follow the outputs. The
+* wide pair keeps ETAIL high enough for the tail at slow_hot.
 XDE    IB3   IB3   VSS  VSS  sg13_lv_nmos w=8u  l=1u ng=8
-XME5   ETAIL IB3   VSS  VSS  sg13_lv_nmos w=31u l=1u ng=31
-XME1   VCMFB CMI   ETAIL VSS sg13_lv_nmos w=8u  l=0.5u ng=4
-XME2   EREF  VOCM  ETAIL VSS sg13_lv_nmos w=8u  l=0.5u ng=4
+XME5   ETAIL IB3   VSS  VSS  sg13_lv_nmos w=62u l=1u ng=62
+XME1   VCMFB CMI   ETAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8
+XME2   EREF  VOCM  ETAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8
 
 * both loads are diodes, so the sense-side current follows CMI both ways
-XME3   VCMFB VCMFB VDD  VDD  sg13_lv_pmos w={4*wf_load} l={l_load} ng=4
-XME4   EREF  EREF  VDD  VDD  sg13_lv_pmos w={4*wf_load} l={l_load} ng=4
+XME3   VCMFB VCMFB VDD  VDD  sg13_lv_pmos w={8*wf_load} l={l_load} ng=8
+XME4   EREF  EREF  VDD  VDD  sg13_lv_pmos w={8*wf_load} l={l_load} ng=8
 
 * ---- start-up detector -----------------------------------------------------
 * With the outputs near 0 V and the inputs following them, the pair is off,
@@ -37,8 +40,8 @@ XME4   EREF  EREF  VDD  VDD  sg13_lv_pmos w={4*wf_load} l={l_load} ng=4
 * into EREF. ST rises once EREF carries more than twice the sense-side
 * current, a quarter of each compared, and pulls both X nodes down. In
 * normal operation the sink is twice the source, so ST sits at VSS.
-XSR    ST    EREF  VDD  VDD  sg13_lv_pmos w={wf_load} l={l_load} ng=1
-XSM    SM    VCMFB VDD  VDD  sg13_lv_pmos w={wf_load} l={l_load} ng=1
+XSR    ST    EREF  VDD  VDD  sg13_lv_pmos w={2*wf_load} l={l_load} ng=2
+XSM    SM    VCMFB VDD  VDD  sg13_lv_pmos w={2*wf_load} l={l_load} ng=2
 XSD    SM    SM    VSS  VSS  sg13_lv_nmos w=1u l=1u ng=1
 XSS    ST    SM    VSS  VSS  sg13_lv_nmos w=2u l=1u ng=2
 .ends pigota_cmfb

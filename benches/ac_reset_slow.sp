@@ -1,0 +1,4 @@
+* pigota reset-phase loop, slow mode
+.param fast=0
+.include ac_reset.inc
+.end

@@ -32,12 +32,16 @@ The analog top cell `pigota` has the pins below, in netlist order.
 | CC_SLOW | input | 1 connects Cc_extra |
 
 The mode controller `pigota_ctrl` drives BIAS_FAST and CC_SLOW. Its pins
-are listed below.
+are listed below. Its delays are counts of clk, so a clock faster than
+20 MHz raises READY before the output has settled. rst_n must be held low
+by a supply monitor until VDD reaches 1.08 V and asserted again on any dip
+below it, because the controller's flip-flops keep READY high through a
+brown-out.
 
 | Pin | Direction | Description |
 |---|---|---|
-| clk | input | 20 MHz nominal, timing closed at 10 ns |
-| rst_n | input | Asynchronous reset, active low |
+| clk | input | 20 MHz at most, timing closed at 10 ns |
+| rst_n | input | Asynchronous reset, active low, from a supply monitor |
 | mode | input | 1 requests fast mode, synchronised inside |
 | bias_fast, cc_slow | output | To the analog top |
 | ready | output | 1 when the output can be sampled |
@@ -76,8 +80,11 @@ joined to the outputs), a state exists with the pair off, both X nodes at
 VDD and the outputs at 0 V. A detector in the common-mode block sees the
 error amplifier steer more than twice the sense-side current into its
 reference side, and pulls both X nodes down through two small NMOS devices
-until the outputs rise. In normal operation the detector's output sits at
-about 50 mV and the pull-downs are off.
+until the outputs rise. In steady operation the detector's output sits at
+about 50 mV and the pull-downs are off. At a change from slow to fast mode
+the output common mode dips by up to 118 mV for a few nanoseconds
+(fast_cold), and the detector then fires briefly; the recovery figures of
+section 4 include this.
 
 ## 4. Electrical characteristics
 
@@ -135,11 +142,12 @@ The typical curves below come from `make plots`.
 The amplifier is characterised in a capacitive gain-of-2 stage with Cs of
 1.0 pF and Cf of 0.5 pF from one 0.5 pF cmim unit, 1.5 pF of cmim on each
 output, inputs through kit rppd resistors with 0.5 ns edges and sg13_lv
-reset switches on non-overlapping phases. In reset the input switches hold
-both inputs at VOCM and a third switch shorts the outputs together; the
-input switches open first and the output short 2 ns later. With this reset
-no differential loop exists during reset, and the common-mode loop sees Cf
-in full on each output, which the reset-load rows cover.
+reset switches. In reset a transmission gate joins each input to its
+opposite output, across Cf, so the amplifier runs in unity feedback and its
+offset is stored on Cs; the input common mode is then the output common
+mode. The gates are 8 um (NMOS) and 16 um (PMOS) wide, because in reset
+they sit inside the loop with Cs behind them. The reset-phase rows of
+section 4 cover the differential and common-mode loops in that state.
 
 VOCM must be a low-impedance 0.6 V reference. IREF must be 10 µA from a
 source that follows the supply ramp. The two controls must follow the order
@@ -172,16 +180,18 @@ When Cc_extra is out, both its plates are held at VOCM.
 Each output is sensed by four rhigh segments of 27 µm (about 320 kΩ a leg
 at the typical corner), shunted by a 7 µm cmim. The error amplifier is a
 five-transistor stage with both loads diode-connected, so the sense-side
-current follows CMI both ways. Its tail is 3.875 IB3 units (39 µA fast,
-8 µA slow). The start-up detector compares a quarter of the reference-side
-diode's current with a quarter of the sense-side diode's current, doubled.
+current follows CMI both ways. Its tail is 7.75 IB3 units (78 µA fast,
+16 µA slow) into diodes of eight fingers, twice what the loads need, which
+keeps the mirror pole well above the CM crossover in the reset phase. The
+start-up detector compares a quarter of the reference-side diode's current
+with a quarter of the sense-side diode's current, doubled.
 
 ### 6.4 Bias
 
 IREF flows into an NMOS diode of 5 units, and NMOS legs with series sg13_lv
 switches set the mode currents through 1:1 PMOS turn-arounds. IB1 and IB3
-switch in the same 5:1 ratio. IB2's slow leg is 1.2 units, which trims the
-slow-mode power.
+switch in the same 5:1 ratio. IB2's slow leg is 1.05 units, which trims
+the slow-mode power.
 
 ### 6.5 Operating point at slow_hot
 

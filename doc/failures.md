@@ -115,3 +115,38 @@ cascode bias diode gave the loads more VSD than they needed.
 Fix: wider loads (3 um fingers), twice the cascode fingers and a wider
 cascode bias diode (3 um), which lower both overdrives and move VSD from
 the load to the cascode. The gain at that crossing rose to 66.6 dB.
+
+## 9. Input offset saturated the stage in reset
+
+Symptom: with a 2 mV input offset in series with INP, the gain-of-2 stage
+left reset with 0.356 V of differential output at slow_hot, the outputs ran
+to 1.04 V and 0.17 V at +0.25 V of input, and the gain error was 2.87 %.
+
+Cause: the reset held both inputs at VOCM and shorted the outputs. The
+differential loop was then open, so about 49 dB of stage-1 gain turned the
+offset into a split of the X nodes, M6 of one side nearly turned off and the
+whole stage-2 current flowed through the output short. Cf stored the
+resulting voltage. Every other bench is symmetric, so none showed it.
+
+Fix: the stage now resets each input to its opposite output, across Cf, so
+the offset is stored on Cs. The start-up detector of entry 5 covers the
+state that this unity-gain reset can reach from 0 V. The function and
+settle_fast benches now also run with 5.6 mV of offset of either sign, and
+the reset switches are wide (8 um and 16 um) because they sit inside the
+loop during reset (the reset-phase loop benches cover it).
+
+## 10. Common-mode loop margin in the unity-gain reset
+
+Symptom: with the new reset, the common-mode loop margin at fast_cold fell
+to 43.4 deg, against 60.5 deg in the amplify phase.
+
+Cause: in reset the input common mode follows the output common mode. A
+higher input common mode raises the tail node, whose output conductance and
+capacitance draw more current from both X nodes, which raises the outputs
+further. This inner positive loop shares the Miller path with the error
+amplifier's loop and cuts its margin.
+
+Fix: the error amplifier runs at twice its current with eight diode fingers
+on each side, so its mirror pole rises, and IB2's slow leg was cut to 1.05
+units to pay for it in slow mode. The reset-phase margin at fast_cold is now
+51 deg.
