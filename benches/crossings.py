@@ -29,6 +29,8 @@ CROSSINGS = [
 BENCHES = {
     "ac_fast":       ["gain_db", "ugb_mhz", "pm_deg"],
     "ac_slow":       ["gain_db", "ugb_mhz", "pm_deg"],
+    "ac_reset_fast": ["pm_deg"],
+    "ac_reset_slow": ["pm_deg"],
     "cmloop_fast":   ["pm_deg", "pm_reset_deg"],
     "cmloop_slow":   ["pm_deg", "pm_reset_deg"],
     "settle_fast":   ["settle_ns"],

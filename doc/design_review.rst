@@ -37,7 +37,7 @@ changed plan (C) are added at the end.
 |      | slow mode (44 dB)                          |          |                                             |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | D3   | Fast devices hot at 1.08 V leave 0.42 V    | medium   | Wider loads and PMOS cascodes and a wider   | make crossings, doc/crossings.md         |
-|      | for the load and its cascode, the PMOS     |          | cascode bias diode, 65.8 dB at that         |                                          |
+|      | for the load and its cascode, the PMOS     |          | cascode bias diode, 65.3 dB at that         |                                          |
 |      | cascode is in triode and the fast gain is  |          | crossing                                    |                                          |
 |      | 60.7 dB                                    |          |                                             |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
@@ -49,6 +49,10 @@ changed plan (C) are added at the end.
 |      | mode follows the output, and an inner      |          | eight diode fingers and a wider pair; IB2's | cm_pm_reset_fast and cm_pm_reset_slow    |
 |      | positive loop through the tail cuts the CM |          | slow leg trimmed to hold slow power         |                                          |
 |      | margin in reset to 43.4 deg at fast_cold   |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| D6   | At the crossing of ss devices, 1.08 V and  | medium   | Nulling resistor of 7 um (about 2 kohm);    | make crossings, doc/crossings.md;        |
+|      | 85 C with bcs passives, the fast reset-    |          | size.py holds the Cc unit at 10 um or more  | ac_reset_fast at every corner            |
+|      | phase margin is 53.2 deg                   |          | so the CM loop keeps its reset-phase margin |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | S1   | Unity feedback or a slow supply ramp with  | high     | A start-up detector in the CMFB block       | startup_unity at every corner; planted   |
 |      | the inputs following the outputs from 0 V: |          | compares EREF with twice the sense-side     | fault on the pull-down gates             |

@@ -62,7 +62,9 @@ CMIM_EDGE      = 40e-12     # F/m, cmim_core CJSW
 # leave too little gate area for 3 mV of offset sigma.
 PAIR_FINGERS   = (6, 24)
 M6_FINGERS     = (4, 60)
-CC_SIDE        = (5.0, 30.0)    # um
+# The CM loop crosses over at about a third of the UGB through the same Cc.
+# Units under 10 um put its reset-phase margin under 45 deg at fast_cold.
+CC_SIDE        = (10.0, 30.0)   # um
 GRID           = 0.1            # um
 
 # slew levels, inside the 1 V differential full scale
@@ -108,7 +110,7 @@ FIXED = {
     "wf_m7":   "2u",
     "l_m7":    "0.5u",   # IB2 sinks, ratio sets the stage-2 current
     "w_cce":   "10u",    # slow-mode Cc_extra, not sized here
-    "l_rz":    "5u",     # Cc_fast nulling resistor, about 1.4 kohm
+    "l_rz":    "7u",     # Cc_fast nulling resistor, about 1.9 kohm
     "w_bnc":   "0.7u",   # NMOS cascode bias replica
 }
 

@@ -7,5 +7,5 @@
 .param wf_m6=5u      l_m6=0.25u   ng_m6=24
 .param wf_m7=2u      l_m7=0.5u
 .param w_ccf=13u     w_cce=10u
-.param l_rz=5u
+.param l_rz=7u
 .param w_bnc=0.7u

@@ -34,28 +34,30 @@ slow_hot, slow_cold, fast_cold). All figures are from `signoff sim` runs of
 the named testbench on the schematic with estimated wire loads; no layout
 exists yet. The model row compares the Verilog-A model (model/pigota.va),
 with parameters fitted from block runs at the same corner, against the
-schematic. Power and the gain-of-2 function at the typical corner are
+schematic. The datasheet adds the project's own rows: the loops in the
+reset phase, the stage with 3 sigma of input offset, start-up in unity
+feedback and the model's own settling. Power and the gain-of-2 function at the typical corner are
 specified there only.
 
 | Row | Testbench | Limit | Typical | Worst (corner) | Source |
 |---|---|---|---|---|---|
-| Fast-mode unity-gain bandwidth | ac_fast | ≥ 50 MHz | 130.8 MHz | 95.9 MHz (slow_hot) | schematic |
-| Slow-mode unity-gain bandwidth | ac_slow | ≥ 6 MHz | 14.6 MHz | 11.0 MHz (slow_hot) | schematic |
-| Fast-mode phase margin | ac_fast | ≥ 55° | 68.5° | 66.1° (fast_cold) | schematic |
-| Slow-mode phase margin | ac_slow | ≥ 55° | 75.7° | 71.8° (fast_cold) | schematic |
-| Fast-mode CM-loop phase margin | cmloop_fast | ≥ 45° | 64.6° | 60.6° (fast_cold) | schematic |
-| Slow-mode CM-loop phase margin | cmloop_slow | ≥ 45° | 74.6° | 70.9° (fast_cold) | schematic |
-| Fast-mode DC gain | ac_fast | ≥ 60 dB | 72.6 dB | 65.8 dB (slow_hot) | schematic |
-| Slow-mode DC gain | ac_slow | ≥ 60 dB | 75.3 dB | 70.4 dB (slow_hot) | schematic |
-| Fast-mode settling to 0.1 %, gain-of-2 stage | settle_fast | ≤ 120 ns | 32.1 ns | 42.9 ns (slow_hot) | schematic |
-| Fast-mode power | power | ≤ 1.3 mW | 1.058 mW | typical only | schematic |
-| Slow-mode power | power | ≤ 0.2 mW | 0.181 mW | typical only | schematic |
-| Gain error, gain-of-2 stage, both modes | function | ≤ 0.5 % (typical), ≤ 1 % | 0.079 % | 0.187 % (slow_hot) | schematic |
-| Start-up from a 1 µs supply ramp | startup | ≤ 5 µs | 1.01 µs | 1.04 µs (slow_cold) | schematic |
-| Verilog-A model against transistors, fast-mode settling | model | ≤ 15 % | 0.10 % | 1.16 % (slow_cold) | model and schematic |
+| Fast-mode unity-gain bandwidth | ac_fast | ≥ 50 MHz | 145.7 MHz | 104.8 MHz (slow_hot) | schematic |
+| Slow-mode unity-gain bandwidth | ac_slow | ≥ 6 MHz | 14.7 MHz | 11.0 MHz (slow_hot) | schematic |
+| Fast-mode phase margin | ac_fast | ≥ 55° | 72.2° | 68.8° (fast_cold) | schematic |
+| Slow-mode phase margin | ac_slow | ≥ 55° | 73.6° | 69.7° (fast_cold) | schematic |
+| Fast-mode CM-loop phase margin | cmloop_fast | ≥ 45° | 71.8° | 68.8° (fast_cold) | schematic |
+| Slow-mode CM-loop phase margin | cmloop_slow | ≥ 45° | 73.2° | 69.7° (fast_cold) | schematic |
+| Fast-mode DC gain | ac_fast | ≥ 60 dB | 72.4 dB | 65.1 dB (slow_hot) | schematic |
+| Slow-mode DC gain | ac_slow | ≥ 60 dB | 75.2 dB | 70.4 dB (slow_hot) | schematic |
+| Fast-mode settling to 0.1 %, gain-of-2 stage | settle_fast | ≤ 120 ns | 32.8 ns | 43.7 ns (slow_hot) | schematic |
+| Fast-mode power | power | ≤ 1.3 mW | 1.107 mW | typical only | schematic |
+| Slow-mode power | power | ≤ 0.2 mW | 0.180 mW | typical only | schematic |
+| Gain error, gain-of-2 stage, both modes | function | ≤ 0.5 % (typical), ≤ 1 % | 0.081 % | 0.225 % (slow_hot) | schematic |
+| Start-up from a 1 µs supply ramp | startup | ≤ 5 µs | 1.01 µs | 1.10 µs (slow_hot) | schematic |
+| Verilog-A model against transistors, fast-mode settling | model | ≤ 15 % | 1.8 % | 3.0 % (fast_cold) | model and schematic |
 | Offset sigma, 30 samples (stretch) | offset | ≤ 3 mV | 1.87 mV | typical only | schematic |
 | Recovery after a change to fast mode (stretch) | modechange | ≤ 500 ns | 202 ns | 204 ns (slow_cold) | schematic |
-| Recovery after a change to slow mode (stretch) | modechange | ≤ 500 ns | 321 ns | 385 ns (slow_cold) | schematic |
+| Recovery after a change to slow mode (stretch) | modechange | ≤ 500 ns | 327 ns | 383 ns (slow_cold) | schematic |
 
 The mode controller's figures come from its own benches: 0 failures and 0
 unknown outputs in the Icarus bench and reset test, and after the stock
@@ -96,6 +98,7 @@ Python packages and runs the tests and the whole sign-off.
 
 | Target | What it does |
 |---|---|
+| make model | Compiles model/pigota.va with OpenVAF into build/model (also part of `make all`) |
 | make size | Runs the sizing loop and writes spice/pigota_sizes.spice and sizing/history.csv |
 | make design | gm/gds, node-X capacitance and the EA diode current at slow_hot into doc/design_run.txt |
 | make crossings | Short benches at the crossings of the ranges into doc/crossings.md |
@@ -116,10 +119,11 @@ AC run and a short open-loop step in ngspice. The loop stops at the first
 evaluation whose three figures all reach their targets. After 20
 evaluations without that, it stops, leaves spice/pigota_sizes.spice
 unchanged and exits with status 1. With seed 1 the committed sizes came
-from the fourth evaluation (sizing/history.csv). The pair is held at its
+from the second evaluation (sizing/history.csv). The pair is held at its
 lower bound of six fingers, which keeps the tail node above 0.15 V at
-slow_cold and the offset sigma under 3 mV, so the bandwidth lands above its
-target.
+slow_cold and the offset sigma under 3 mV, and the Cc_fast unit at its
+lower bound of 10 µm, which keeps the common-mode loop's margin in reset,
+so the bandwidth lands above its target.
 
 The unit tests hold the loop to four cases. An analytic plant with coupled
 power laws must converge within 15 evaluations (seed 1 takes 13). A copy of

@@ -5,27 +5,35 @@ Each bench is run once at each crossing; the table below gives its figures.
 
 | Crossing | Starts from | Settings | Bench | Figures |
 |---|---|---|---|---|
-| fast_hot_low | fast_cold | vdd=1.08 temp=85 | ac_fast | gain_db 65.84, ugb_mhz 128.8, pm_deg 64.25 |
-| fast_hot_low | fast_cold | vdd=1.08 temp=85 | ac_slow | gain_db 69.07, ugb_mhz 15.77, pm_deg 71.82 |
-| fast_hot_low | fast_cold | vdd=1.08 temp=85 | cmloop_fast | pm_deg 61.79, pm_reset_deg 61.84 |
-| fast_hot_low | fast_cold | vdd=1.08 temp=85 | cmloop_slow | pm_deg 72.49, pm_reset_deg 72.35 |
-| fast_hot_low | fast_cold | vdd=1.08 temp=85 | settle_fast | settle_ns 29.84 |
-| fast_hot_low | fast_cold | vdd=1.08 temp=85 | startup_unity | settle_us 9.753 |
-| slow_cold_high | slow_cold | vdd=1.32 | ac_fast | gain_db 76.28, ugb_mhz 131, pm_deg 73.01 |
-| slow_cold_high | slow_cold | vdd=1.32 | ac_slow | gain_db 80.37, ugb_mhz 13.34, pm_deg 78.29 |
-| slow_cold_high | slow_cold | vdd=1.32 | cmloop_fast | pm_deg 67.15, pm_reset_deg 67.2 |
-| slow_cold_high | slow_cold | vdd=1.32 | cmloop_slow | pm_deg 76.52, pm_reset_deg 76.25 |
-| slow_cold_high | slow_cold | vdd=1.32 | settle_fast | settle_ns 35.92 |
-| slow_cold_high | slow_cold | vdd=1.32 | startup_unity | settle_us 9.958 |
-| ss_bcs_hot | slow_hot | res and cap bcs | ac_fast | gain_db 65.71, ugb_mhz 111.1, pm_deg 64.42 |
-| ss_bcs_hot | slow_hot | res and cap bcs | ac_slow | gain_db 70.1, ugb_mhz 13.37, pm_deg 81.29 |
-| ss_bcs_hot | slow_hot | res and cap bcs | cmloop_fast | pm_deg 62.29, pm_reset_deg 62.29 |
-| ss_bcs_hot | slow_hot | res and cap bcs | cmloop_slow | pm_deg 77.42, pm_reset_deg 77.43 |
-| ss_bcs_hot | slow_hot | res and cap bcs | settle_fast | settle_ns 33.76 |
+| fast_hot_low | fast_cold | vdd=1.08 temp=85 | ac_fast | gain_db 65.31, ugb_mhz 138.9, pm_deg 67.76 |
+| fast_hot_low | fast_cold | vdd=1.08 temp=85 | ac_slow | gain_db 68.83, ugb_mhz 15.79, pm_deg 69.71 |
+| fast_hot_low | fast_cold | vdd=1.08 temp=85 | ac_reset_fast | pm_deg 62.82 |
+| fast_hot_low | fast_cold | vdd=1.08 temp=85 | ac_reset_slow | pm_deg 64.37 |
+| fast_hot_low | fast_cold | vdd=1.08 temp=85 | cmloop_fast | pm_deg 67.82, pm_reset_deg 49.71 |
+| fast_hot_low | fast_cold | vdd=1.08 temp=85 | cmloop_slow | pm_deg 71.01, pm_reset_deg 60.79 |
+| fast_hot_low | fast_cold | vdd=1.08 temp=85 | settle_fast | settle_ns 30.17 |
+| fast_hot_low | fast_cold | vdd=1.08 temp=85 | startup_unity | settle_us 9.743 |
+| slow_cold_high | slow_cold | vdd=1.32 | ac_fast | gain_db 76.09, ugb_mhz 152.2, pm_deg 76.28 |
+| slow_cold_high | slow_cold | vdd=1.32 | ac_slow | gain_db 80.4, ugb_mhz 13.35, pm_deg 76.29 |
+| slow_cold_high | slow_cold | vdd=1.32 | ac_reset_fast | pm_deg 73.9 |
+| slow_cold_high | slow_cold | vdd=1.32 | ac_reset_slow | pm_deg 70.52 |
+| slow_cold_high | slow_cold | vdd=1.32 | cmloop_fast | pm_deg 75.02, pm_reset_deg 58.09 |
+| slow_cold_high | slow_cold | vdd=1.32 | cmloop_slow | pm_deg 75.4, pm_reset_deg 65.41 |
+| slow_cold_high | slow_cold | vdd=1.32 | settle_fast | settle_ns 36.87 |
+| slow_cold_high | slow_cold | vdd=1.32 | startup_unity | settle_us 9.951 |
+| ss_bcs_hot | slow_hot | res and cap bcs | ac_fast | gain_db 65.06, ugb_mhz 117.9, pm_deg 67.88 |
+| ss_bcs_hot | slow_hot | res and cap bcs | ac_slow | gain_db 70.03, ugb_mhz 13.35, pm_deg 79.11 |
+| ss_bcs_hot | slow_hot | res and cap bcs | ac_reset_fast | pm_deg 57.13 |
+| ss_bcs_hot | slow_hot | res and cap bcs | ac_reset_slow | pm_deg 70.48 |
+| ss_bcs_hot | slow_hot | res and cap bcs | cmloop_fast | pm_deg 67.7, pm_reset_deg 55.91 |
+| ss_bcs_hot | slow_hot | res and cap bcs | cmloop_slow | pm_deg 76.01, pm_reset_deg 65.15 |
+| ss_bcs_hot | slow_hot | res and cap bcs | settle_fast | settle_ns 34.25 |
 | ss_bcs_hot | slow_hot | res and cap bcs | startup_unity | settle_us 9.753 |
-| ff_wcs_cold | fast_cold | res and cap wcs | ac_fast | gain_db 75.76, ugb_mhz 158.8, pm_deg 72.5 |
-| ff_wcs_cold | fast_cold | res and cap wcs | ac_slow | gain_db 79.94, ugb_mhz 16.53, pm_deg 72.64 |
-| ff_wcs_cold | fast_cold | res and cap wcs | cmloop_fast | pm_deg 66.55, pm_reset_deg 66.5 |
-| ff_wcs_cold | fast_cold | res and cap wcs | cmloop_slow | pm_deg 74, pm_reset_deg 73.67 |
-| ff_wcs_cold | fast_cold | res and cap wcs | settle_fast | settle_ns 31.53 |
-| ff_wcs_cold | fast_cold | res and cap wcs | startup_unity | settle_us 9.937 |
+| ff_wcs_cold | fast_cold | res and cap wcs | ac_fast | gain_db 75.59, ugb_mhz 193.6, pm_deg 73.09 |
+| ff_wcs_cold | fast_cold | res and cap wcs | ac_slow | gain_db 79.93, ugb_mhz 16.57, pm_deg 70.67 |
+| ff_wcs_cold | fast_cold | res and cap wcs | ac_reset_fast | pm_deg 78.43 |
+| ff_wcs_cold | fast_cold | res and cap wcs | ac_reset_slow | pm_deg 66.2 |
+| ff_wcs_cold | fast_cold | res and cap wcs | cmloop_fast | pm_deg 75.19, pm_reset_deg 58.18 |
+| ff_wcs_cold | fast_cold | res and cap wcs | cmloop_slow | pm_deg 73.23, pm_reset_deg 63.71 |
+| ff_wcs_cold | fast_cold | res and cap wcs | settle_fast | settle_ns 32.49 |
+| ff_wcs_cold | fast_cold | res and cap wcs | startup_unity | settle_us 9.936 |

@@ -91,43 +91,52 @@ section 4 include this.
 The table gives every row of the specification. The worst value is taken
 over the corners typical (tt, 1.2 V, 27 °C), slow_hot (ss, 1.08 V, 85 °C,
 wcs passives), slow_cold (ss, 1.08 V, −20 °C, wcs) and fast_cold (ff,
-1.32 V, −20 °C, bcs).
+1.32 V, −20 °C, bcs). All figures are from the schematic, except that the
+model row compares the behavioural model of section 9 with the schematic.
 
 | Parameter | Testbench | Limit | Typical | Worst (corner) |
 |---|---|---|---|---|
-| Unity-gain bandwidth, fast | ac_fast | ≥ 50 MHz | 130.8 MHz | 95.9 MHz (slow_hot) |
-| Unity-gain bandwidth, slow | ac_slow | ≥ 6 MHz | 14.6 MHz | 11.0 MHz (slow_hot) |
-| Phase margin, fast | ac_fast | ≥ 55° | 68.5° | 66.1° (fast_cold) |
-| Phase margin, slow | ac_slow | ≥ 55° | 75.7° | 71.8° (fast_cold) |
-| CM-loop phase margin, fast | cmloop_fast | ≥ 45° | 64.6° | 60.6° (fast_cold) |
-| CM-loop phase margin, slow | cmloop_slow | ≥ 45° | 74.6° | 70.9° (fast_cold) |
-| DC gain, fast | ac_fast | ≥ 60 dB | 72.6 dB | 65.8 dB (slow_hot) |
-| DC gain, slow | ac_slow | ≥ 60 dB | 75.3 dB | 70.4 dB (slow_hot) |
-| Settling to 0.1 %, fast, gain of 2 | settle_fast | ≤ 120 ns | 32.1 ns | 42.9 ns (slow_hot) |
-| Supply power, fast, IREF included | power | ≤ 1.3 mW | 1.058 mW | typical only |
-| Supply power, slow, IREF included | power | ≤ 0.2 mW | 0.181 mW | typical only |
-| Gain error at ±0.25 V in, both modes | function | ≤ 0.5 % typical, ≤ 1 % | 0.079 % | 0.187 % (slow_hot) |
-| Start-up from a 1 µs ramp, gain-of-2 stage | startup | ≤ 5 µs | 1.01 µs | 1.04 µs (slow_cold) |
-| Model against transistors, fast-mode settling | model | ≤ 15 % | 0.10 % | 1.16 % (slow_cold) |
+| Unity-gain bandwidth, fast | ac_fast | ≥ 50 MHz | 145.7 MHz | 104.8 MHz (slow_hot) |
+| Unity-gain bandwidth, slow | ac_slow | ≥ 6 MHz | 14.7 MHz | 11.0 MHz (slow_hot) |
+| Phase margin, fast | ac_fast | ≥ 55° | 72.2° | 68.8° (fast_cold) |
+| Phase margin, slow | ac_slow | ≥ 55° | 73.6° | 69.7° (fast_cold) |
+| CM-loop phase margin, fast | cmloop_fast | ≥ 45° | 71.8° | 68.8° (fast_cold) |
+| CM-loop phase margin, slow | cmloop_slow | ≥ 45° | 73.2° | 69.7° (fast_cold) |
+| DC gain, fast | ac_fast | ≥ 60 dB | 72.4 dB | 65.1 dB (slow_hot) |
+| DC gain, slow | ac_slow | ≥ 60 dB | 75.2 dB | 70.4 dB (slow_hot) |
+| Settling to 0.1 %, fast, gain of 2 | settle_fast | ≤ 120 ns | 32.8 ns | 43.7 ns (slow_hot) |
+| Supply power, fast, IREF included | power | ≤ 1.3 mW | 1.107 mW | typical only |
+| Supply power, slow, IREF included | power | ≤ 0.2 mW | 0.180 mW | typical only |
+| Gain error at ±0.25 V in, both modes | function | ≤ 0.5 % typical, ≤ 1 % | 0.081 % | 0.225 % (slow_hot) |
+| Start-up from a 1 µs ramp, gain-of-2 stage | startup | ≤ 5 µs | 1.01 µs | 1.10 µs (slow_hot) |
+| Model against transistors, fast-mode settling | model | ≤ 15 % | 1.8 % | 3.0 % (fast_cold) |
 | Offset sigma, 30 samples (stretch) | offset | ≤ 3 mV | 1.87 mV | typical only |
 | Recovery to 0.1 %, slow to fast (stretch) | modechange | ≤ 500 ns | 202 ns | 204 ns (slow_cold) |
-| Recovery to 0.1 %, fast to slow (stretch) | modechange | ≤ 500 ns | 321 ns | 385 ns (slow_cold) |
+| Recovery to 0.1 %, fast to slow (stretch) | modechange | ≤ 500 ns | 327 ns | 383 ns (slow_cold) |
 
-The project adds four rows of its own, shown below with the same corners.
+The project adds rows of its own, shown below with the same corners. The
+reset-phase rows measure the loops with each input joined to its opposite
+output, and the offset rows repeat the stage with 5.6 mV (3 sigma) of input
+offset of either sign.
 
 | Parameter | Testbench | Limit | Typical | Worst (corner) |
 |---|---|---|---|---|
-| Start-up in unity feedback, 10 µs ramp, from the ramp's start | startup_unity | ≤ 15 µs | 9.84 µs | 9.94 µs (fast_cold) |
-| Settling of the model with its fitted parameters (model) | model | ≤ 120 ns | 32.1 ns | 42.5 ns (slow_hot) |
-| CM-loop phase margin with the reset-phase load, fast | cmloop_fast | ≥ 45° | 64.6° | 60.5° (fast_cold) |
-| CM-loop phase margin with the reset-phase load, slow | cmloop_slow | ≥ 45° | 74.4° | 70.6° (fast_cold) |
+| Phase margin in reset, fast | ac_reset_fast | ≥ 55° | 67.4° | 64.8° (slow_hot) |
+| Phase margin in reset, slow | ac_reset_slow | ≥ 55° | 67.6° | 65.1° (fast_cold) |
+| CM-loop phase margin in reset, fast | cmloop_fast | ≥ 45° | 54.6° | 50.6° (fast_cold) |
+| CM-loop phase margin in reset, slow | cmloop_slow | ≥ 45° | 63.0° | 60.0° (fast_cold) |
+| Gain error with 5.6 mV offset | function | ≤ 1 % | 0.081 % | 0.236 % (slow_hot) |
+| Settling with 5.6 mV offset | settle_offset | ≤ 120 ns | 32.9 ns | 43.7 ns (slow_hot) |
+| Start-up in unity feedback, 10 µs ramp, from the ramp's start | startup_unity | ≤ 15 µs | 9.85 µs | 9.94 µs (fast_cold) |
+| Settling of the model with its fitted parameters (model) | model | ≤ 120 ns | 32.2 ns | 42.8 ns (slow_hot) |
 
 The output common mode in the gain-of-2 stage lies between 0.593 and
-0.605 V at the four corners in both modes (function). In unity feedback
-with mismatch the output common mode has a sigma of 6.7 mV over the 30
-offset samples, and one sample sat 15 mV low. Settling and start-up
-include the slew of the 1 V output step at a slew rate of about 124 V/µs
-at the typical corner (size.py's open-loop step).
+0.607 V at the four corners in both modes (function), and within 7.5 mV of
+0.6 V with the offset. In unity feedback with mismatch the output common
+mode has a sigma of 5.8 mV over the 30 offset samples, and one sample sat
+13 mV low. Settling and start-up include the slew of the 1 V output step at
+a differential slew rate of about 126 V/µs at the typical corner (the model
+bench's open-loop step).
 
 The typical curves below come from `make plots`.
 
@@ -168,10 +177,10 @@ amplifier's sense-side diode.
 
 ### 6.2 Stage 2 and compensation
 
-Each side has a PMOS common-source device M6 of 17 fingers at L = 0.25 µm
+Each side has a PMOS common-source device M6 of 16 fingers at L = 0.25 µm
 and an NMOS sink of 23 fingers against a diode of 2 on IB2 (about 290 µA a
 side fast, 45 µA slow). The Cc bank of each side holds Cc_fast, three cmim
-units of 10.1 µm in series with a 1.4 kΩ rppd nulling resistor, and
+units of 10 µm in series with a 2 kΩ rppd nulling resistor (7 µm), and
 Cc_extra, seven units of 10 µm behind transmission gates at both plates.
 When Cc_extra is out, both its plates are held at VOCM.
 
@@ -201,17 +210,17 @@ The small-signal parameters at slow_hot in fast mode come from
 | Device | Id | gm | gm/gds |
 |---|---|---|---|
 | M1 (pair) | 27.9 µA | 393 µS | 13.9 |
-| M1C (NMOS cascode) | 27.9 µA | 454 µS | 8.1 |
+| M1C (NMOS cascode) | 27.9 µA | 453 µS | 7.6 |
 | M3F (fixed load) | 5.5 µA | 55 µS | 20.7 |
 | M3M (mirrored load) | 22.3 µA | 241 µS | 25.0 |
-| M3C (PMOS cascode) | 27.9 µA | 311 µS | 45.9 |
-| M6 | 287 µA | 2.96 mS | 39.9 |
-| M7 | 287 µA | 2.88 mS | 24.1 |
+| M3C (PMOS cascode) | 27.9 µA | 311 µS | 46.9 |
+| M6 | 283 µA | 2.87 mS | 39.3 |
+| M7 | 283 µA | 2.85 mS | 24.1 |
 
-Node X carries 115 fF without Cc in fast mode (94 fF of it is Cgs of M6)
-and 73 fF in slow mode. With CMI swept from 0.55 to 0.65 V the sense-side
-diode current of the error amplifier runs from 12.2 to 24.6 µA in fast mode
-and from 2.2 to 6.2 µA in slow mode, through the balance at VOCM.
+Node X carries 110 fF without Cc in fast mode (89 fF of it is Cgs of M6)
+and 68 fF in slow mode. With CMI swept from 0.55 to 0.65 V the sense-side
+diode current of the error amplifier runs from 24.4 to 49.1 µA in fast mode
+and from 4.4 to 12.5 µA in slow mode, through the balance at VOCM.
 
 ## 7. Sizing
 
@@ -219,26 +228,33 @@ The pair, Cc_fast and M6 come from sizing/size.py, which applies the Miller
 relations with the node-X capacitance and then retargets unity-gain
 bandwidth, slew rate and phase margin with monomial interpolants fitted to
 every earlier ngspice result, after Kuo, Chen and Parng, "An Automatic
-Synthesizer for CMOS Operational Amplifiers", sections 4 and 5. Its fourth
-evaluation met the targets at the typical corner with 130.8 MHz, 123.6 V/µs
-and 68.5°. The other sizes are fixed in the script with their reasons.
+Synthesizer for CMOS Operational Amplifiers", sections 4 and 5. Its second
+evaluation met the targets at the typical corner with 145.7 MHz, 127.2 V/µs
+and 72.2°. The pair is held at six fingers (headroom and offset) and the
+Cc_fast unit at 10 µm (the common-mode loop's margin in reset), so the
+bandwidth lands above its target. The other sizes are fixed in the script
+with their reasons.
 
 ## 8. Crossings
 
 The shortest benches were also run once at the crossings of the ranges
 (ff at 1.08 V and 85 °C, ss at 1.32 V and −20 °C, ss hot with bcs passives,
 ff cold with wcs passives), outside CI, by `make crossings`. The lowest
-figures there were 65.7 dB of fast-mode gain (ss hot with bcs passives),
-64.3° of fast-mode phase margin and 61.8° of fast-mode CM-loop margin (both
-ff at 1.08 V and 85 °C), and every row held.
+figures there were 65.1 dB of fast-mode gain and 57.1° of fast-mode
+reset-phase margin (ss hot with bcs passives), and 49.7° of fast-mode
+reset-phase CM margin (ff at 1.08 V and 85 °C). Every row held there after
+the nulling resistor was lengthened; before, the reset-phase margin was
+53.2° at ss hot with bcs passives.
 
 ## 9. Behavioural model
 
 model/pigota.va is a Verilog-A model for OpenVAF with the pins VDD, VSS,
 INP, INN, OUTP, OUTN, VOCM, IREF and MODE. MODE is a continuous input, read
-as m = V(MODE)/V(VDD) and clipped to 0 (slow) and 1 (fast). In the gain-of-2
-stage it takes the place of the IP through model/pigota_model.spice, which
-ties MODE to BIAS_FAST and leaves CC_SLOW open. The model is continuous in
+as V(MODE)/V(VDD) and limited smoothly by a tanh to m between 0 (slow) and
+1 (fast), within 5e-5 of either end at the rails. In the gain-of-2 stage it
+takes the place of the IP through model/pigota_model.spice, which ties MODE
+to BIAS_FAST, leaves CC_SLOW open and puts 50 Ω in series with each input;
+without that resistor the transient stalls in reset at some corners. The model is continuous in
 time, and its poles are built from ddt on two internal nodes.
 
     vid = V(INP) - V(INN)
@@ -275,22 +291,22 @@ margin from the same AC run.
 
 | Corner | A0 | fp1 | fp2 | Model UGB | SR | Cin | Transistor UGB, PM |
 |---|---|---|---|---|---|---|---|
-| typical | 72.6 dB | 32.0 kHz | 339 MHz | 128.0 MHz | 123.7 V/µs | 49.3 fF | 130.7 MHz, 68.4° |
-| slow_hot | 65.8 dB | 51.6 kHz | 265 MHz | 94.6 MHz | 100.1 V/µs | 47.7 fF | 95.8 MHz, 70.0° |
-| slow_cold | 73.3 dB | 26.6 kHz | 375 MHz | 117.5 MHz | 93.0 V/µs | 49.0 fF | 120.6 MHz, 71.6° |
-| fast_cold | 75.7 dB | 30.3 kHz | 416 MHz | 171.0 MHz | 151.5 V/µs | 51.6 fF | 176.7 MHz, 66.1° |
+| typical | 72.4 dB | 33.7 kHz | 513 MHz | 136.5 MHz | 127.0 V/µs | 49.3 fF | 145.6 MHz, 72.1° |
+| slow_hot | 65.1 dB | 57.2 kHz | 401 MHz | 100.2 MHz | 102.4 V/µs | 47.7 fF | 104.8 MHz, 74.2° |
+| slow_cold | 73.1 dB | 28.2 kHz | 657 MHz | 125.3 MHz | 95.1 V/µs | 49.0 fF | 137.2 MHz, 75.3° |
+| fast_cold | 75.5 dB | 32.1 kHz | 605 MHz | 183.6 MHz | 155.8 V/µs | 51.7 fF | 199.7 MHz, 68.8° |
 
 The slow-mode parameters are fitted in the same way and are given below.
 They are not compared with the transistors in any run. At slow_cold the
 transistors' phase lag at unity gain is under 90°, so fp2 stands at its
-ceiling and the model's UGB is 14.4 MHz against the transistors' 21.0 MHz.
+ceiling and the model's UGB is 14.2 MHz against the transistors' 19.9 MHz.
 
 | Corner | A0 | fp1 | fp2 | Model UGB | SR | Cin | Transistor UGB, PM |
 |---|---|---|---|---|---|---|---|
-| typical | 75.3 dB | 2.57 kHz | 58.0 MHz | 14.5 MHz | 9.52 V/µs | 38.5 fF | 14.6 MHz, 75.7° |
-| slow_hot | 70.4 dB | 3.32 kHz | 80.9 MHz | 10.9 MHz | 7.95 V/µs | 37.2 fF | 11.0 MHz, 82.1° |
-| slow_cold | 77.0 dB | 2.04 kHz | 2100 MHz | 14.4 MHz | 6.65 V/µs | 38.3 fF | 21.0 MHz, 95.7° |
-| fast_cold | 79.7 dB | 2.12 kHz | 62.2 MHz | 19.6 MHz | 11.6 V/µs | 40.5 fF | 20.0 MHz, 71.8° |
+| typical | 75.2 dB | 2.60 kHz | 50.5 MHz | 14.5 MHz | 9.53 V/µs | 38.5 fF | 14.6 MHz, 73.6° |
+| slow_hot | 70.4 dB | 3.35 kHz | 63.0 MHz | 10.9 MHz | 7.95 V/µs | 37.3 fF | 11.0 MHz, 80.0° |
+| slow_cold | 77.0 dB | 2.00 kHz | 1992.8 MHz | 14.2 MHz | 6.67 V/µs | 38.3 fF | 19.9 MHz, 95.0° |
+| fast_cold | 79.7 dB | 2.14 kHz | 55.9 MHz | 19.5 MHz | 11.61 V/µs | 40.5 fF | 20.1 MHz, 69.7° |
 
 The model testbench then runs the settle_fast deck twice, once with the
 transistors and once with the model in the place of the IP, with the same
@@ -299,10 +315,10 @@ specification requires agreement within 15 %.
 
 | Corner | Transistors (schematic) | Model | Difference |
 |---|---|---|---|
-| typical | 32.10 ns | 32.07 ns | 0.10 % |
-| slow_hot | 42.92 ns | 42.47 ns | 1.04 % |
-| slow_cold | 38.06 ns | 37.62 ns | 1.16 % |
-| fast_cold | 24.36 ns | 24.27 ns | 0.36 % |
+| typical | 32.79 ns | 32.21 ns | 1.77 % |
+| slow_hot | 43.66 ns | 42.80 ns | 1.98 % |
+| slow_cold | 38.71 ns | 37.61 ns | 2.85 % |
+| fast_cold | 25.01 ns | 24.27 ns | 2.95 % |
 
 ## 10. Verification status
 

@@ -150,3 +150,17 @@ Fix: the error amplifier runs at twice its current with eight diode fingers
 on each side, so its mirror pole rises, and IB2's slow leg was cut to 1.05
 units to pay for it in slow mode. The reset-phase margin at fast_cold is now
 51 deg.
+
+## 11. Reset-phase margin under 55 deg at a crossing
+
+Symptom: at the crossing of ss devices at 1.08 V and 85 C with bcs
+passives, the fast-mode reset-phase margin was 53.2 deg (make crossings).
+
+Cause: in reset Cs hangs on each output through its switch, which lowers
+the second pole, and the nulling resistor's zero sat too high to make up
+for it. Doubling the switches gained only 2 deg.
+
+Fix: the nulling resistor is 7 um of rppd (about 2 kohm) instead of 5 um.
+With the larger margin the sizing loop stopped on a Cc unit of 9 um, which
+raised the bandwidth and cut the reset-phase common-mode margin to 43 deg at
+fast_cold, so size.py now holds the Cc unit at 10 um or more.
