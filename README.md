@@ -8,8 +8,8 @@ ultrasound bursts, slow mode the optical heart-rate channel. The circuit is
 hand-written SPICE in spice/, its sizes come from the sizing script in
 sizing/, the testbenches are plain ngspice decks in benches/, and the mode
 controller is SystemVerilog in rtl/ with its stock-flow script in flow/ctrl/.
-The behavioural model for OpenVAF is model/pigota.va.
-The datasheet is doc/datasheet.md.
+The behavioural model for OpenVAF is model/pigota.va, and the datasheet
+and design notes are in doc/.
 
 ```
  MODE CLK RST_N                              VOCM (0.6 V)
