@@ -35,7 +35,8 @@ XRSTP  AP    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
 XRSTN  AN    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
 
 * starting point for the operating point; without it gmin and source
-* stepping fail and ngspice falls back to a transient operating point
+* stepping fail at the typical corner, and at slow_cold they fail even with it,
+* so ngspice falls back to its transient operating point there
 .nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.xcore.xp)=0.65 v(xdut.xcore.xn)=0.65
 
 .control

@@ -51,7 +51,8 @@ XSAP   AP    RG    INP   VSS   sg13_lv_nmos w=1u  l=0.13u ng=1
 XSAN   AN    RG    INN   VSS   sg13_lv_nmos w=1u  l=0.13u ng=1
 
 * starting point for the operating point; without it gmin and source
-* stepping fail and ngspice falls back to a transient operating point
+* stepping fail at the typical corner, and at slow_cold they fail even with it,
+* so ngspice falls back to its transient operating point there
 .nodeset v(outp)=0.6 v(outn)=0.6 v(xcore.xp)=0.65 v(xcore.xn)=0.65
 
 .control

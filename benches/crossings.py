@@ -6,16 +6,15 @@
 and passive ranges allow, outside CI, and writes doc/crossings.md."""
 
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from sizing.retarget import LogError, parse_figures  # noqa: E402
+from benches.rerun import rerun, signoff_deck  # noqa: E402
+from sizing.retarget import FALLBACK, LogError, parse_figures  # noqa: E402
 
-CONFIG = "signoff/pigota.toml"
 OUT = ROOT / "build" / "crossings"
 
 # name, lock corner it starts from, --at settings, passive corner swapped in
@@ -37,30 +36,13 @@ BENCHES = {
     "startup_unity": ["settle_us"],
 }
 
-# ngspice's notes on its own operating-point fallback are not failures
-BENIGN = re.compile(r"^Warning: (Dynamic gmin|True gmin|source) stepping failed\s*$")
-
-
 def figures_of(log_text, names, source):
-    """Named figures of a log, ignoring the operating-point fallback notes."""
-    kept = "\n".join(line for line in log_text.splitlines() if not BENIGN.match(line))
-    return parse_figures(kept, names, source=source)
-
-
-def run_folder(out, bench):
-    folders = [path for path in (out / "spec" / bench).iterdir() if path.is_dir()]
-    if len(folders) != 1:
-        raise RuntimeError(f"{out}: expected one run folder, found {len(folders)}")
-    return folders[0]
+    """Named figures of a log, accepting the operating-point fallback."""
+    return parse_figures(log_text, names, source=source, benign=FALLBACK)
 
 
 def run_crossing(name, corner, at, passive, bench):
-    out = OUT / f"{name}_{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
-    for setting in at:
-        command += ["--at", setting]
-    subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
-    folder = run_folder(out, bench)
+    folder = signoff_deck(bench, corner, OUT / f"{name}_{bench}", at)
     if passive is None:
         log = folder / "run.log"
         return figures_of(log.read_text(errors="replace"), BENCHES[bench], str(log))
@@ -69,13 +51,7 @@ def run_crossing(name, corner, at, passive, bench):
     swapped, count = re.subn(r"(cornerRES\.lib res_|cornerCAP\.lib cap_)\w+", rf"\g<1>{passive}", deck)
     if count != 2:
         raise RuntimeError(f"{folder}: expected two passive corner lines, found {count}")
-    (folder / "swap.sp").write_text(swapped)
-    shutil.copy(out / "spice" / ".spiceinit", folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", "swap.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "swap.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"{folder}: ngspice exit {result.returncode}")
-    return figures_of(result.stdout + result.stderr, BENCHES[bench], str(folder / "swap.log"))
+    return figures_of(rerun(folder, "swap", swapped), BENCHES[bench], str(folder / "swap.log"))
 
 
 def main():

@@ -5,8 +5,6 @@
 """Reruns four benches at the typical corner with their vectors written out
 and draws the datasheet's PNG plots into doc/img/."""
 
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,9 +14,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches.rerun import rerun, signoff_deck  # noqa: E402
+
 OUT = ROOT / "build" / "plots"
 IMAGES = ROOT / "doc" / "img"
-CONFIG = "signoff/pigota.toml"
 
 # vectors written before .endc, one wrdata file per bench
 WRITES = {
@@ -30,18 +30,13 @@ WRITES = {
 
 
 def waveform(bench):
-    out = OUT / bench
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "typical", "--out", str(out)],
-                   cwd=ROOT, check=True, capture_output=True, text=True)
-    folder = out / "spec" / bench / "typical"
+    folder = signoff_deck(bench, "typical", OUT / bench)
     deck = (folder / "run.sp").read_text()
     if deck.count(".endc") != 1:
         raise RuntimeError(f"{folder}/run.sp: expected one .endc")
-    (folder / "plot.sp").write_text(deck.replace(".endc", WRITES[bench] + "\n.endc"))
-    shutil.copy(out / "spice" / ".spiceinit", folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0 or not (folder / "wave.dat").is_file():
-        raise RuntimeError(f"{folder}: ngspice failed\n{result.stdout[-2000:]}")
+    rerun(folder, "plot", deck.replace(".endc", WRITES[bench] + "\n.endc"))
+    if not (folder / "wave.dat").is_file():
+        raise RuntimeError(f"{folder}: no wave.dat")
     # wrdata repeats the scale before every vector
     data = numpy.loadtxt(folder / "wave.dat")
     return data[:, 0], data[:, 1::2]

@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy
 
+from sizing.measure import MeasureError, read_table, slew_rate
+from sizing.retarget import FALLBACK, LogError, parse_figures
+
 # band of the pole fit, as fractions of the unity-gain frequency
 BAND_LOW = 1 / 30
 BAND_HIGH = 1.0
@@ -26,10 +29,6 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.6
 
 
-class LogError(RuntimeError):
-    pass
-
-
 class FitError(ValueError):
     pass
 
@@ -41,86 +40,32 @@ class FitError(ValueError):
 FAILURE = re.compile(r"\berror\b|\bfailed\b|\baborted\b|timestep too small|"
                      r"no such command|unable to open|undefined", re.IGNORECASE)
 
-# ngspice's notes on its own operating-point fallback are not failures
-BENIGN = re.compile(r"^Warning: (Dynamic gmin|True gmin|source) stepping failed\s*$")
-
-ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-
 
 def read_log(path, names):
     """Named figures of an ngspice log.
 
-    A figure may be printed twice (by meas and by print), and the last value
-    is taken. Raises LogError on a missing or empty log, on any error or
-    failure line, and on a figure that is absent, unparsable or not finite.
+    The operating-point fallback is accepted, and a figure printed twice (by
+    meas and by print) takes its last value. Raises LogError on a missing or
+    empty log, on any other error or failure line, and on a figure that is
+    absent, unparsable or not finite.
     """
     path = Path(path)
     if not path.is_file():
         raise LogError(f"{path}: log missing")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise LogError(f"{path}: log empty")
-
-    for number, line in enumerate(text.splitlines(), 1):
-        if FAILURE.search(line) and not BENIGN.match(line):
-            raise LogError(f"{path}:{number}: ngspice reports: {line.strip()}")
-
-    wanted = {name.lower(): name for name in names}
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = ASSIGNMENT.match(line)
-        if not match or match.group(1).lower() not in wanted:
-            continue
-        name = wanted[match.group(1).lower()]
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise LogError(f"{path}:{number}: {name} is not a number: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise LogError(f"{path}:{number}: {name} is not finite: {line.strip()}")
-        figures[name] = value
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise LogError(f"{path}: figures missing: {', '.join(missing)}")
-    return figures
+    return parse_figures(path.read_text(errors="replace"), names, source=str(path),
+                         failure=FAILURE, benign=FALLBACK, repeats=True)
 
 
 def read_columns(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
     The first column is the scale (time or frequency) and is returned under
-    "scale". Raises LogError on a missing or empty file, a header that does
-    not name exactly the expected vectors, and a short, non-numeric or
-    non-finite row.
+    "scale". Raises LogError as read_table does, with fewer than ten rows,
+    and when the scale does not increase.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise LogError(f"{path}: waveform missing")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise LogError(f"{path}: waveform empty")
-
-    header = lines[0].split()
-    if header[1:] != list(names):
-        raise LogError(f"{path}: columns {header[1:]}, expected {list(names)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise LogError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise LogError(f"{path}:{number}: not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise LogError(f"{path}:{number}: not finite: {line.strip()}")
-        rows.append(values)
-
-    if len(rows) < 10:
-        raise LogError(f"{path}: {len(rows)} data rows")
-    table = numpy.array(rows)
+    _, table = read_table(path, names, scale=True)
+    if len(table) < 10:
+        raise LogError(f"{path}: {len(table)} data rows")
     if numpy.any(numpy.diff(table[:, 0]) <= 0.0):
         raise LogError(f"{path}: scale does not increase")
     columns = {name: table[:, index + 1] for index, name in enumerate(names)}
@@ -252,28 +197,13 @@ def fit_ac(frequency, response, input_admittance):
 # Open-loop step
 # ----------------------------------------------------------------------------
 
-def rising_crossing(time, value, level):
-    """First time at which value rises through level, interpolated."""
-    above = numpy.nonzero(value >= level)[0]
-    if len(above) == 0 or above[0] == 0:
-        return None
-    index = above[0]
-    fraction = (level - value[index - 1]) / (value[index] - value[index - 1])
-    return time[index - 1] + fraction * (time[index] - time[index - 1])
-
-
 def step_slope(time, vod, low=SLEW_LOW, high=SLEW_HIGH):
     """Mean slope of the differential output between two levels of a rising
     step that starts below both. A falling or short step raises FitError."""
-    time = numpy.asarray(time, dtype=float)
-    vod = numpy.asarray(vod, dtype=float)
-    if vod[0] >= low:
-        raise FitError(f"step starts at {vod[0]:.4g} V, not below {low} V")
-    first = rising_crossing(time, vod, low)
-    second = rising_crossing(time, vod, high)
-    if first is None or second is None:
-        raise FitError(f"step never rises through {low} V and {high} V")
-    return (high - low) / (second - first)
+    try:
+        return slew_rate(time, vod, float(numpy.asarray(time)[0]), low, high)
+    except MeasureError as error:
+        raise FitError(str(error)) from None
 
 
 def slew_parameter(slope, vid, gain, fp1):

@@ -17,13 +17,13 @@ class MeasureError(ValueError):
 # wrdata reader
 # ----------------------------------------------------------------------------
 
-def read_columns(path, names):
-    """Columns of an ngspice wrdata file written with wr_vecnames and
-    wr_singlescale, keyed by the names in its header line.
+def read_table(path, names, scale=False):
+    """Header and numeric rows of an ngspice wrdata file written with
+    wr_vecnames and wr_singlescale.
 
-    Raises LogError when the file is missing or empty, when the header does
-    not list exactly the expected names, and on a short, non-numeric or
-    non-finite row.
+    The header must list exactly the names, after a scale column of any
+    name when scale is set. Raises LogError when the file is missing or
+    empty, on another header, and on a short, non-numeric or non-finite row.
     """
     path = Path(path)
     if not path.is_file():
@@ -33,8 +33,9 @@ def read_columns(path, names):
         raise LogError(f"{path}: waveform empty")
 
     header = lines[0].split()
-    if header != list(names):
-        raise LogError(f"{path}: columns {header}, expected {list(names)}")
+    named = header[1:] if scale else header
+    if named != list(names):
+        raise LogError(f"{path}: columns {named}, expected {list(names)}")
 
     rows = []
     for number, line in enumerate(lines[1:], 2):
@@ -48,10 +49,15 @@ def read_columns(path, names):
         if not all(math.isfinite(value) for value in values):
             raise LogError(f"{path}:{number}: not finite: {line.strip()}")
         rows.append(values)
+    return header, numpy.array(rows).reshape(len(rows), len(header))
 
-    if len(rows) < 3:
-        raise LogError(f"{path}: {len(rows)} data rows")
-    table = numpy.array(rows)
+
+def read_columns(path, names):
+    """Columns of a wrdata file keyed by the names in its header line, at
+    least three rows of them; raises LogError as read_table does."""
+    header, table = read_table(path, names)
+    if len(table) < 3:
+        raise LogError(f"{path}: {len(table)} data rows")
     return {name: table[:, index] for index, name in enumerate(header)}
 
 

@@ -206,6 +206,10 @@ class LogError(RuntimeError):
 
 
 FAILURE = re.compile(r"\berror\b|\bfailed\b|\baborted\b|timestep too small", re.IGNORECASE)
+
+# ngspice's notes on its own operating-point fallback, for readers that
+# accept the fallback
+FALLBACK = re.compile(r"^Warning: (Dynamic gmin|True gmin|source) stepping failed\s*$")
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(.*)$")
 
 
@@ -217,17 +221,19 @@ def read_figures(path, names):
     return parse_figures(path.read_text(errors="replace"), names, source=str(path))
 
 
-def parse_figures(text, names, source="log"):
+def parse_figures(text, names, source="log", failure=FAILURE, benign=None, repeats=False):
     """Values of "name = number" lines, with any trailing "at= ..." ignored.
 
-    Raises LogError on an empty log, any error or failure line, and a named
-    figure that is absent, repeated, unparsable or not finite.
+    Raises LogError on an empty log, any line matching failure that benign
+    does not match, and a named figure that is absent, unparsable or not
+    finite. A figure given twice raises too, unless repeats is set, when
+    the last value is taken.
     """
     if not text.strip():
         raise LogError(f"{source}: log empty")
 
     for number, line in enumerate(text.splitlines(), 1):
-        if FAILURE.search(line):
+        if failure.search(line) and not (benign and benign.match(line)):
             raise LogError(f"{source}:{number}: ngspice reports: {line.strip()}")
 
     wanted = {name.lower(): name for name in names}
@@ -237,7 +243,7 @@ def parse_figures(text, names, source="log"):
         if not match or match.group(1).lower() not in wanted:
             continue
         name = wanted[match.group(1).lower()]
-        if name in figures:
+        if name in figures and not repeats:
             raise LogError(f"{source}:{number}: {name} given twice")
 
         fields = match.group(2).split()
