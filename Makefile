@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: model
 
 # whole IP in the gain-of-2 stage, both modes, typical corner
-stage:
+stage: all
 	signoff sim signoff/pigota.toml function --corner typical --out build/stage
 
 # unit tests of the project's own scripts

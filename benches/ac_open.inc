@@ -42,6 +42,8 @@ XRSTN  AN    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
 .control
 op
 print v(outp) v(outn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(inp) v(xdut.xcore.xamp.tail) v(xdut.xcore.vcmfb) i(vdd)
+let vcm_op = (v(outp) + v(outn)) / 2
+set op_plot = $curplot
 ac dec 40 1 10g
 let vid   = v(inp) - v(inn)
 let gain  = (v(outp) - v(outn)) / vid
@@ -53,4 +55,14 @@ meas ac ph_ugb  find gph when gdb=0
 let ugb_mhz = ugb_hz / 1e6
 let pm_deg  = 180 + ph_ugb
 print ugb_mhz pm_deg
+
+* operating point check
+* At slow_cold ngspice reaches the operating point only through its silent
+* transient fallback. An equilibrium must stay put over a transient started
+* from it, so the output common-mode drift is printed and held to 1 mV.
+tran 2n 2u
+let vcm = (v(outp) + v(outn)) / 2
+meas tran vcm_end find vcm at=2u
+let op_drift_mv = 1000 * abs(vcm_end - {$op_plot}.vcm_op)
+print op_drift_mv
 .endc

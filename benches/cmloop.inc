@@ -1,8 +1,7 @@
 * ----------------------------------------------------------------------------
 * cmloop.inc  Common-mode loop gain, Middlebrook double injection
 * ----------------------------------------------------------------------------
-.include ../spice/pigota_core.spice
-.include ../spice/pigota_bias.spice
+.include ../spice/pigota.spice
 .param vctl_fast={fast*vdd} vctl_slow={(1-fast)*vdd}
 .param reset_load=0
 
@@ -22,6 +21,7 @@ XSIP   RIP   RGB   INP   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
 XSIN   RIN   RGB   INN   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
 
 * ---- the IP with its loop opened between CMS and CMI ------------------------
+* the top joins CMS and CMI, so the core and bias cells are placed by name
 XCORE  VDD VSS INP INN OUTP OUTN VOCM CMS CMI IB1 IB2 IB3 CS  pigota_core
 XBIAS  VDD VSS IREF BF IB1 IB2 IB3                          pigota_bias
 VINJ   CMI   CMS   dc 0 ac 1
@@ -56,7 +56,23 @@ XSAN   AN    RG    INN   VSS   sg13_lv_nmos w=1u  l=0.13u ng=1
 .nodeset v(outp)=0.6 v(outn)=0.6 v(xcore.xp)=0.65 v(xcore.xn)=0.65
 
 .control
-save v(cms) v(cmi) i(vinj)
+save v(cms) v(cmi) i(vinj) v(outp) v(outn)
+
+* operating point check
+* At slow_cold ngspice reaches the operating point only through its silent
+* transient fallback. An equilibrium must stay put over a transient started
+* from it, so the output common-mode drift is printed and held to 1 mV.
+op
+let vcm_op = (v(outp) + v(outn)) / 2
+set op_plot = $curplot
+tran 2n 2u
+let vcm = (v(outp) + v(outn)) / 2
+meas tran vcm_end find vcm at=2u
+let op_drift_mv = 1000 * abs(vcm_end - {$op_plot}.vcm_op)
+print op_drift_mv
+
+* loop counters live in the const plot, which every analysis can see
+setplot const
 let margins = unitvec(2)
 let crossings = unitvec(2)
 let load = 0

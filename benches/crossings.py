@@ -5,9 +5,11 @@
 """Runs the short benches once at the crossings that the supply, temperature
 and passive ranges allow, outside CI, and writes doc/crossings.md."""
 
+import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,13 +18,16 @@ from benches.rerun import rerun, signoff_deck  # noqa: E402
 from sizing.retarget import FALLBACK, LogError, parse_figures  # noqa: E402
 
 OUT = ROOT / "build" / "crossings"
+WORKERS = max(1, (os.cpu_count() or 2) - 1)
 
-# name, lock corner it starts from, --at settings, passive corner swapped in
+# name, lock corner it starts from, --at settings, model sections swapped in
 CROSSINGS = [
-    ("fast_hot_low",   "fast_cold", ["vdd=1.08", "temp=85"], None),
-    ("slow_cold_high", "slow_cold", ["vdd=1.32"],            None),
-    ("ss_bcs_hot",     "slow_hot",  [],                      "bcs"),
-    ("ff_wcs_cold",    "fast_cold", [],                      "wcs"),
+    ("fs_cold_low",    "slow_cold", [],                      {"mos": "fs"}),
+    ("sf_cold_low",    "slow_cold", [],                      {"mos": "sf"}),
+    ("fast_hot_low",   "fast_cold", ["vdd=1.08", "temp=85"], {}),
+    ("slow_cold_high", "slow_cold", ["vdd=1.32"],            {}),
+    ("ss_bcs_hot",     "slow_hot",  [],                      {"passive": "bcs"}),
+    ("ff_wcs_cold",    "fast_cold", [],                      {"passive": "wcs"}),
 ]
 
 BENCHES = {
@@ -33,50 +38,84 @@ BENCHES = {
     "cmloop_fast":   ["pm_deg", "pm_reset_deg"],
     "cmloop_slow":   ["pm_deg", "pm_reset_deg"],
     "settle_fast":   ["settle_ns"],
+    "function":      ["gain_err_pct"],
     "startup_unity": ["settle_us"],
 }
+
+SECTIONS = {
+    "mos":     (r"(cornerMOS[lh]v\.lib mos_)\w+", 2),
+    "passive": (r"(cornerRES\.lib res_|cornerCAP\.lib cap_)\w+", 2),
+}
+
 
 def figures_of(log_text, names, source):
     """Named figures of a log, accepting the operating-point fallback."""
     return parse_figures(log_text, names, source=source, benign=FALLBACK)
 
 
-def run_crossing(name, corner, at, passive, bench):
+def swap_sections(deck, swaps):
+    """The deck with each model section named in swaps replaced."""
+    for kind, section in swaps.items():
+        pattern, expected = SECTIONS[kind]
+        deck, count = re.subn(pattern, rf"\g<1>{section}", deck)
+        if count != expected:
+            raise RuntimeError(f"expected {expected} {kind} corner lines, found {count}")
+    return deck
+
+
+def run_crossing(name, corner, at, swaps, bench):
     folder = signoff_deck(bench, corner, OUT / f"{name}_{bench}", at)
-    if passive is None:
+    if not swaps:
         log = folder / "run.log"
         return figures_of(log.read_text(errors="replace"), BENCHES[bench], str(log))
 
-    deck = (folder / "run.sp").read_text()
-    swapped, count = re.subn(r"(cornerRES\.lib res_|cornerCAP\.lib cap_)\w+", rf"\g<1>{passive}", deck)
-    if count != 2:
-        raise RuntimeError(f"{folder}: expected two passive corner lines, found {count}")
-    return figures_of(rerun(folder, "swap", swapped), BENCHES[bench], str(folder / "swap.log"))
+    deck = swap_sections((folder / "run.sp").read_text(), swaps)
+    return figures_of(rerun(folder, "swap", deck), BENCHES[bench], str(folder / "swap.log"))
+
+
+def one_row(job):
+    name, corner, at, swaps, bench = job
+    try:
+        values = run_crossing(name, corner, at, swaps, bench)
+        text = ", ".join(f"{key} {values[key]:.4g}" for key in BENCHES[bench])
+    except (LogError, RuntimeError, subprocess.CalledProcessError) as error:
+        text = f"no result: {error}".replace("\n", " ")[:300]
+    print(f"{name:15s} {bench:14s} {text}", flush=True)
+    return name, bench, text
+
+
+def netlist_source():
+    """Extracted when the core's layout key is set, else schematic."""
+    config = (ROOT / "signoff" / "pigota.toml").read_text()
+    return "extracted core" if re.search(r'^layout\s*=\s*"build/gds/', config, re.M) else "schematic"
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
 
 
 def main():
-    rows = []
-    for name, corner, at, passive in CROSSINGS:
-        for bench, names in BENCHES.items():
-            try:
-                values = run_crossing(name, corner, at, passive, bench)
-                text = ", ".join(f"{key} {values[key]:.4g}" for key in names)
-            except (LogError, RuntimeError, subprocess.CalledProcessError) as error:
-                text = f"no result: {error}"
-            print(f"{name:15s} {bench:14s} {text}", flush=True)
-            rows.append((name, bench, text))
+    jobs = [(name, corner, at, swaps, bench)
+            for name, corner, at, swaps in CROSSINGS for bench in BENCHES]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        rows = list(pool.map(one_row, jobs))
 
     lines = [
         "# Crossings",
         "",
-        "Generated by benches/crossings.py (`make crossings`) on the schematic.",
-        "Each bench is run once at each crossing; the table below gives its figures.",
+        f"Generated by benches/crossings.py (`make crossings`) on the {netlist_source()},",
+        f"at commit {commit()}. Each bench is run once at each crossing, and the",
+        "table below gives its figures. A bench with no result is listed as such.",
         "",
         "| Crossing | Starts from | Settings | Bench | Figures |",
         "|---|---|---|---|---|",
     ]
-    for (name, corner, at, passive) in CROSSINGS:
-        settings = " ".join(at) if at else f"res and cap {passive}"
+    for (name, corner, at, swaps) in CROSSINGS:
+        settings = " ".join(at + [f"{kind} {section}" for kind, section in swaps.items()])
         for row_name, bench, text in rows:
             if row_name == name:
                 lines.append(f"| {name} | {corner} | {settings} | {bench} | {text} |")

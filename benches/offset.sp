@@ -25,6 +25,7 @@ op
 * the follower's differential output is the input offset
 let vos_mv = 1000 * (v(outp) - v(outn))
 let cm_v = (v(outp) + v(outn)) / 2
-print vos_mv cm_v
+let cm_err_mv = 1000 * abs(cm_v - 0.6)
+print vos_mv cm_v cm_err_mv
 .endc
 .end

@@ -64,7 +64,10 @@ PAIR_FINGERS   = (6, 24)
 M6_FINGERS     = (4, 60)
 # The CM loop crosses over at about a third of the UGB through the same Cc.
 # Units under 10 um put its reset-phase margin under 45 deg at fast_cold.
-CC_SIDE        = (10.0, 30.0)   # um
+# With the wire loads at the layout budgets, units under 12 um leave the
+# fast reset-phase margin at ss MOS, bcs passives, 1.08 V and 85 C within
+# 2 deg of its limit (56.2 deg at 10 um, 65.1 deg at 12 um).
+CC_SIDE        = (12.0, 30.0)   # um
 GRID           = 0.1            # um
 
 # slew levels, inside the 1 V differential full scale
@@ -110,7 +113,7 @@ FIXED = {
     "wf_m7":   "2u",
     "l_m7":    "0.5u",   # IB2 sinks, ratio sets the stage-2 current
     "w_cce":   "10u",    # slow-mode Cc_extra, not sized here
-    "l_rz":    "7u",     # Cc_fast nulling resistor, about 1.9 kohm
+    "l_rz":    "7u",     # Cc_fast nulling resistor, about 1.9 kohm at typical
     "w_bnc":   "0.7u",   # NMOS cascode bias replica
 }
 
@@ -304,7 +307,9 @@ class SimulationError(RuntimeError):
 
 
 def kit_paths():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    root = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     paths = {"models": root / "models", "osdi": root / "osdi"}
     for path in paths.values():
         if not path.is_dir():

@@ -10,7 +10,10 @@ XIN2   CCD   CCB     VSS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
 XIP2   CCD   CCB     VDD  VDD  sg13_lv_pmos w=2u l=0.13u ng=1
 
 * ---- Cc_fast, always in -----------------------------------------------------
-* nulling resistor of about 1.4 kohm puts the zero in the left half plane
+* nulling resistor of about 1.9 kohm at typical puts the zero in the left
+* half plane, above the fast-mode crossover. An 11 um one brought the zero
+* down onto the crossover, which lifted the bandwidth and cost 9 deg of
+* margin at fast_cold.
 XRZ    X     XZ    VSS  rppd w=1u l={l_rz}
 
 * top plate on X, bottom plate on the driven output

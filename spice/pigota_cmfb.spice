@@ -4,7 +4,7 @@
 .subckt pigota_cmfb VDD VSS OUTP OUTN VOCM CMS CMI VCMFB ST IB3
 
 * ---- sense divider ----------------------------------------------------------
-* four 27 um rhigh segments a leg, about 320 kohm nominal, so a leg stays
+* four 27 um rhigh segments a leg, about 350 kohm at typical, so a leg stays
 * above 200 kohm at the bcs corner and 85 C
 XRP1   OUTP  SP1   VSS  rhigh w=0.5u l=27u
 XRP2   SP1   SP2   VSS  rhigh w=0.5u l=27u

@@ -39,3 +39,27 @@ def test_missing_figure_fails():
 def test_empty_log_fails():
     with pytest.raises(LogError, match="empty"):
         crossings.figures_of("", ["gain_db"], "empty")
+
+
+DECK = """* run at ss, 1.08 V, -20 C
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+"""
+
+
+def test_swap_replaces_both_mos_sections_only():
+    deck = crossings.swap_sections(DECK, {"mos": "fs"})
+    assert "cornerMOSlv.lib mos_fs" in deck and "cornerMOShv.lib mos_fs" in deck
+    assert "res_wcs" in deck and "cap_wcs" in deck and "mos_ss" not in deck
+
+
+def test_swap_replaces_both_passive_sections():
+    deck = crossings.swap_sections(DECK, {"passive": "bcs"})
+    assert "res_bcs" in deck and "cap_bcs" in deck and deck.count("mos_ss") == 2
+
+
+def test_swap_without_the_sections_fails():
+    with pytest.raises(RuntimeError, match="mos corner lines"):
+        crossings.swap_sections(DECK.replace("cornerMOShv", "other"), {"mos": "sf"})

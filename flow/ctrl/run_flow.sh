@@ -5,7 +5,10 @@
 set -eu
 
 cd "$(dirname "$0")/../.."
-FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+if [ -z "${FLOW_HOME:-}" ]; then
+    echo "run_flow: FLOW_HOME is not set; it must name the ORFS flow folder" >&2
+    exit 1
+fi
 export FLOW_HOME
 
 work=build/ctrl
