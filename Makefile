@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff pending clean stage
 
-all: model
+all: model gds
 
 # whole IP in the gain-of-2 stage, both modes, typical corner
 stage: all
@@ -29,6 +29,20 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# drawn core, from the kit's PCells and the sizes file
+.PHONY: gds
+
+# always redrawn: it takes a second, and a patched copy must never keep a
+# GDS that looks newer than its script
+gds:
+	$(PYTHON) layout/pigota_core.py build/gds/pigota_core.gds
+
+# picture of the drawn core for the datasheet
+.PHONY: layout-png
+
+layout-png:
+	$(PYTHON) layout/pigota_core.py build/gds/pigota_core.gds --png doc/img/pigota_core.png
 
 # Verilog-A model for the model testbench
 .PHONY: model

@@ -41,7 +41,7 @@ XRSTN  AN    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
 
 .control
 op
-print v(outp) v(outn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(inp) v(xdut.xcore.xamp.tail) v(xdut.xcore.vcmfb) i(vdd)
+print v(outp) v(outn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(inp) v(xdut.xcore.vcmfb) i(vdd)
 let vcm_op = (v(outp) + v(outn)) / 2
 set op_plot = $curplot
 ac dec 40 1 10g
