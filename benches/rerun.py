@@ -15,7 +15,7 @@ CONFIG = "signoff/pigota.toml"
 def signoff_deck(bench, corner, out, at=()):
     """Runs the bench once at the corner into out, and returns its run
     folder, which holds run.sp and run.log."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
     for setting in at:
         command += ["--at", setting]
     subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
