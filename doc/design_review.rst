@@ -5,8 +5,9 @@ Design review
 The plan was reviewed before design work against the specification. The
 table below holds each finding with its failing case, severity, fix and the
 testbench or run that covers it. Findings raised while the design was built
-(D), those of a second reading of the plan (S) and those of the review of the
-changed plan (C) are added at the end.
+(D), those of a second reading of the plan (S), those of the review of the
+changed plan (C), and those of the review of the layout plan and of the
+first cut run as a new user would (R6 to R14) are added at the end.
 
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | Ref  | Failing case                               | Severity | Fix or reason for none                      | Covered by                               |
@@ -51,11 +52,11 @@ changed plan (C) are added at the end.
 |      | margin in reset to 43.4 deg at fast_cold   |          |                                             |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | D6   | At the crossing of ss devices, 1.08 V and  | medium   | Nulling resistor of 7 um (about 2 kohm);    | make crossings, doc/crossings.md;        |
-|      | 85 C with bcs passives, the fast reset-    |          | size.py holds the Cc unit at 10 um or more  | ac_reset_fast at every corner            |
+|      | 85 C with bcs passives, the fast reset-    |          | size.py holds the Cc unit at 12 um or more  | ac_reset_fast at every corner            |
 |      | phase margin is 53.2 deg                   |          | so the CM loop keeps its reset-phase margin |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| S1   | Unity feedback or a slow supply ramp with  | high     | A start-up detector in the CMFB block       | startup_unity at every corner; planted   |
-|      | the inputs following the outputs from 0 V: |          | compares EREF with twice the sense-side     | fault on the pull-down gates             |
+| S1   | Unity feedback or a slow supply ramp with  | high     | A start-up detector in the CMFB block       | startup_unity at every corner            |
+|      | the inputs following the outputs from 0 V: |          | compares EREF with twice the sense-side     |                                          |
 |      | the pair is off, the fixed loads hold X at |          | current and drives NMOS pull-downs on both  |                                          |
 |      | VDD, M6 stays off and the outputs stay at  |          | X nodes                                     |                                          |
 |      | 0 V (0.3 uV after a 10 us ramp at the      |          |                                             |                                          |
@@ -89,4 +90,36 @@ changed plan (C) are added at the end.
 | C4   | At a slow-to-fast change the output common | low      | Accepted; the datasheet states it, and      | modechange at every corner               |
 |      | mode dips 118 mV at fast_cold and the      |          | recovery stays within the stretch row       |                                          |
 |      | start-up detector fires for a few ns       |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| R6   | The wire budgets of the layout plan exceed | high     | Loads raised to the budgets with the X-to-  | make crossings (ss_bcs_hot) in           |
+|      | the loads the margins were closed with;    |          | OUT coupling, Cc_fast unit from 10 to 12 um | doc/crossings.md; ac_reset_fast at every |
+|      | the fast reset-phase margin at ss MOS, bcs |          | (an 11 um nulling resistor was tried and    | corner, extracted                        |
+|      | passives, 1.08 V, 85 C read 56.2 deg with  |          | dropped, failures 12); 65.7 deg there on    |                                          |
+|      | the budget loads and 2 fF from X to OUT    |          | the extracted core                          |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| R7   | Input-to-output coupling adds to Cf and    | medium   | Outputs leave the amplifier on its outer    | wires.k_in_out_ff, row core_in_to_out;   |
+|      | moves the stage gain by 0.2 % a fF; 2 fF   |          | sides and never run beside the inputs,      | function at typical, extracted           |
+|      | fails function_typical                     |          | which leave at the top; 0.000 fF net        |                                          |
+|      |                                            |          | coupling extracted                          |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| R10  | The fs and sf crossings at 1.08 V and -20  | medium   | make crossings runs fs and sf at            | make crossings, doc/crossings.md,        |
+|      | C were never run, and no crossing bench    |          | slow_cold's supply and temperature, with    | extracted                                |
+|      | reported the gain at full swing            |          | function and settle_fast among its benches  |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| R11  | make stage failed on a fresh clone because | medium   | stage depends on all (model and GDS)        | make stage on a fresh clone with an      |
+|      | the model it loads was not built           |          |                                             | empty HOME, 58 s                         |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| R12  | benches/cmloop.inc included the core's and | medium   | Every deck includes only                    | cmloop_fast and cmloop_slow simulate the |
+|      | the bias block's own files, which would    |          | spice/pigota.spice; cmloop places the cells | extracted core                           |
+|      | put the schematic back once the core is    |          | by name                                     |                                          |
+|      | drawn                                      |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| R13  | ac_fast, ac_slow and cmloop reach their    | medium   | Each prints the output common-mode drift    | rows op_drift_fast, op_drift_slow,       |
+|      | operating point at slow_cold only through  |          | over 2 us of transient started from that    | cm_op_drift_fast, cm_op_drift_slow (1    |
+|      | ngspice's silent transient fallback        |          | point                                       | mV)                                      |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| R14  | Once the core is drawn, a patch to its     | medium   | The start-up fault was replaced by one in   | faults bias_fast_switch, model_cc_unit,  |
+|      | schematic no longer reaches the simulated  |          | pigota_bias (power_slow); the Cc fault in   | layout_amp_taps                          |
+|      | netlist, so a circuit fault there is not   |          | the sizes file and the layout fault redraw  |                                          |
+|      | caught                                     |          | the GDS with build = make gds               |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+

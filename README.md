@@ -6,7 +6,8 @@ MOS, 1.2 V) with a fast and a slow mode, selected by pin. It drives the
 and swings 1 V differential around 0.6 V. Fast mode serves bioimpedance and
 ultrasound bursts, slow mode the optical heart-rate channel. The circuit is
 hand-written SPICE in spice/, its sizes come from the sizing script in
-sizing/, the testbenches are plain ngspice decks in benches/, and the mode
+sizing/, the core is drawn from the kit's PCells by layout/pigota_core.py,
+the testbenches are plain ngspice decks in benches/, and the mode
 controller is SystemVerilog in rtl/ with its stock-flow script in flow/ctrl/.
 The behavioural model for OpenVAF is model/pigota.va, and the datasheet
 and design notes are in doc/.
@@ -30,34 +31,42 @@ and design notes are in doc/.
 
 The table gives every row of the specification with its limit, its value at
 the typical corner and its worst value over the four corners (typical,
-slow_hot, slow_cold, fast_cold). All figures are from `signoff sim` runs of
-the named testbench on the schematic with estimated wire loads; no layout
-exists yet. The model row compares the Verilog-A model (model/pigota.va),
-with parameters fitted from block runs at the same corner, against the
-schematic. The datasheet adds the project's own rows: the loops in the
-reset phase, the stage with 3 sigma of input offset, start-up in unity
-feedback and the model's own settling. Power and the gain-of-2 function at the typical corner are
-specified there only.
+slow_hot, slow_cold, fast_cold). The core is drawn (layout/pigota_core.py),
+and every figure comes from its extracted netlist, with the bias block on
+its schematic, in one whole `signoff run signoff/pigota.toml` at commit
+8b6e3ba. signoff's own table says "on the schematic" for these runs because
+the bias block has no layout. The model row compares the Verilog-A model
+(model/pigota.va), with parameters fitted from block runs of the extracted
+core at the same corner, against the extracted core. The datasheet adds the
+project's own rows, the wire capacitances of the drawn core and a table of
+schematic against extracted figures. Power and the gain-of-2 function at
+the typical corner are specified there only.
 
 | Row | Testbench | Limit | Typical | Worst (corner) | Source |
 |---|---|---|---|---|---|
-| Fast-mode unity-gain bandwidth | ac_fast | ≥ 50 MHz | 145.7 MHz | 104.8 MHz (slow_hot) | schematic |
-| Slow-mode unity-gain bandwidth | ac_slow | ≥ 6 MHz | 14.7 MHz | 11.0 MHz (slow_hot) | schematic |
-| Fast-mode phase margin | ac_fast | ≥ 55° | 72.2° | 68.8° (fast_cold) | schematic |
-| Slow-mode phase margin | ac_slow | ≥ 55° | 73.6° | 69.7° (fast_cold) | schematic |
-| Fast-mode CM-loop phase margin | cmloop_fast | ≥ 45° | 71.8° | 68.8° (fast_cold) | schematic |
-| Slow-mode CM-loop phase margin | cmloop_slow | ≥ 45° | 73.2° | 69.7° (fast_cold) | schematic |
-| Fast-mode DC gain | ac_fast | ≥ 60 dB | 72.4 dB | 65.1 dB (slow_hot) | schematic |
-| Slow-mode DC gain | ac_slow | ≥ 60 dB | 75.2 dB | 70.4 dB (slow_hot) | schematic |
-| Fast-mode settling to 0.1 %, gain-of-2 stage | settle_fast | ≤ 120 ns | 32.8 ns | 43.7 ns (slow_hot) | schematic |
-| Fast-mode power | power | ≤ 1.3 mW | 1.107 mW | typical only | schematic |
-| Slow-mode power | power | ≤ 0.2 mW | 0.180 mW | typical only | schematic |
-| Gain error, gain-of-2 stage, both modes | function | ≤ 0.5 % (typical), ≤ 1 % | 0.081 % | 0.225 % (slow_hot) | schematic |
-| Start-up from a 1 µs supply ramp | startup | ≤ 5 µs | 1.01 µs | 1.10 µs (slow_hot) | schematic |
-| Verilog-A model against transistors, fast-mode settling | model | ≤ 15 % | 1.8 % | 3.0 % (fast_cold) | model and schematic |
-| Offset sigma, 30 samples (stretch) | offset | ≤ 3 mV | 1.87 mV | typical only | schematic |
-| Recovery after a change to fast mode (stretch) | modechange | ≤ 500 ns | 202 ns | 204 ns (slow_cold) | schematic |
-| Recovery after a change to slow mode (stretch) | modechange | ≤ 500 ns | 327 ns | 383 ns (slow_cold) | schematic |
+| Fast-mode unity-gain bandwidth | ac_fast | ≥ 50 MHz | 116.9 MHz | 81.8 MHz (slow_hot) | extracted |
+| Slow-mode unity-gain bandwidth | ac_slow | ≥ 6 MHz | 13.0 MHz | 9.71 MHz (slow_hot) | extracted |
+| Fast-mode phase margin | ac_fast | ≥ 55° | 87.4° | 85.0° (fast_cold) | extracted |
+| Slow-mode phase margin | ac_slow | ≥ 55° | 75.1° | 71.6° (fast_cold) | extracted |
+| Fast-mode CM-loop phase margin | cmloop_fast | ≥ 45° | 79.4° | 77.3° (fast_cold) | extracted |
+| Slow-mode CM-loop phase margin | cmloop_slow | ≥ 45° | 72.9° | 69.6° (fast_cold) | extracted |
+| Fast-mode DC gain | ac_fast | ≥ 60 dB | 72.4 dB | 65.1 dB (slow_hot) | extracted |
+| Slow-mode DC gain | ac_slow | ≥ 60 dB | 75.3 dB | 70.4 dB (slow_hot) | extracted |
+| Fast-mode settling to 0.1 %, gain-of-2 stage | settle_fast | ≤ 120 ns | 46.8 ns | 62.2 ns (slow_hot) | extracted |
+| Fast-mode power | power | ≤ 1.3 mW | 1.107 mW | typical only | extracted |
+| Slow-mode power | power | ≤ 0.2 mW | 0.180 mW | typical only | extracted |
+| Gain error, gain-of-2 stage, both modes | function | ≤ 0.5 % (typical), ≤ 1 % | 0.085 % | 0.231 % (slow_hot) | extracted |
+| Start-up from a 1 µs supply ramp | startup | ≤ 5 µs | 1.02 µs | 1.10 µs (slow_hot) | extracted |
+| Verilog-A model against transistors, fast-mode settling | model | ≤ 15 % | 3.9 % | 6.0 % (slow_cold) | model and extracted |
+| Offset sigma, 30 samples (stretch) | offset | ≤ 3 mV | 2.27 mV | typical only | extracted |
+| Recovery after a change to fast mode (stretch) | modechange | ≤ 500 ns | 206 ns | 208 ns (slow_hot) | extracted |
+| Recovery after a change to slow mode (stretch) | modechange | ≤ 500 ns | 338 ns | 400 ns (slow_cold) | extracted |
+
+The drawn core has its own configuration, signoff/pigota_core.toml, which
+gives zero DRC errors, an LVS match and the extracted capacitance of the
+critical nets (21.8 fF on each X node, 25.8 fF on VCMFB, 53.4 fF on each
+output, 7.7 fF on an input, 1.80 fF from each X to its output), each held
+to its wire budget.
 
 The mode controller's figures come from its own benches: 0 failures and 0
 unknown outputs in the Icarus bench and reset test, and after the stock
@@ -99,9 +108,11 @@ Python packages and runs the tests and the whole sign-off.
 | Target | What it does |
 |---|---|
 | make model | Compiles model/pigota.va with OpenVAF into build/model (also part of `make all`) |
+| make gds | Draws the core into build/gds/pigota_core.gds (also part of `make all`) |
+| make layout-png | Draws the core and its picture, doc/img/pigota_core.png |
 | make size | Runs the sizing loop and writes spice/pigota_sizes.spice and sizing/history.csv |
 | make design | gm/gds, node-X capacitance and the EA diode current at slow_hot into doc/design_run.txt |
-| make crossings | Short benches at the crossings of the ranges into doc/crossings.md |
+| make crossings | Short benches at the crossings of the ranges, on the extracted core, into doc/crossings.md |
 | make plots | Datasheet plots at the typical corner into doc/img/ |
 | make test | Unit tests of the project's scripts |
 | make ctrl | Logic bench and reset test of the mode controller |
@@ -110,7 +121,7 @@ Python packages and runs the tests and the whole sign-off.
 ## Sizing
 
 sizing/size.py first sizes the pair, Cc_fast and M6 from the Miller
-relations at the targets (90 MHz unity-gain bandwidth, 110 V/µs
+relations at the targets (90 MHz unity-gain bandwidth, 85 V/µs
 differential slew rate and 60° phase margin, typical corner, fast mode),
 with the node-X capacitance in the second pole and the RHP zero kept at
 least ten times above the unity-gain frequency. It then retargets with the
@@ -122,8 +133,10 @@ unchanged and exits with status 1. With seed 1 the committed sizes came
 from the second evaluation (sizing/history.csv). The pair is held at its
 lower bound of six fingers, which keeps the tail node above 0.15 V at
 slow_cold and the offset sigma under 3 mV, and the Cc_fast unit at its
-lower bound of 10 µm, which keeps the common-mode loop's margin in reset,
-so the bandwidth lands above its target.
+lower bound of 12 µm, which keeps the reset-phase margins with the wire
+loads of the layout, so the bandwidth lands above its target. The slew
+target follows from that Cc and the fixed tail current. At 110 V/µs the
+loop found no point in 20 evaluations.
 
 The unit tests hold the loop to four cases. An analytic plant with coupled
 power laws must converge within 15 evaluations (seed 1 takes 13). A copy of

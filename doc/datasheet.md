@@ -10,11 +10,16 @@ heart-rate channel. The amplifier drives the 10-bit SAR ADC of a wearable
 patch, with 1.5 pF on each output and a full scale of 1 V differential
 around 0.6 V.
 
-Every figure in this datasheet comes from the transistor schematic with
-estimated wire loads (kit cparasitic), simulated in ngspice by the named
-testbench through `signoff sim`, unless it is marked as coming from the
-behavioural model of section 9. No layout has been drawn, so no figure comes
-from an extracted netlist.
+The core (pigota_core) is drawn in KLayout from the kit's PCells (section
+6.6). Unless a figure is marked otherwise, it comes from the extracted core,
+Magic's netlist with wire capacitance, with the bias block on its
+schematic, simulated in ngspice by the named testbench in one whole
+`signoff run signoff/pigota.toml` at commit 8b6e3ba with the sizes of this
+datasheet. signoff's own table calls these runs "on the schematic" because
+the bias block has no layout. Figures marked schematic come from the same
+testbenches on the schematic with the estimated wire loads at the layout
+budgets (commit 8080b78), and figures marked model from the behavioural
+model of section 9.
 
 ## 2. Pins
 
@@ -91,54 +96,90 @@ section 4 include this.
 The table gives every row of the specification. The worst value is taken
 over the corners typical (tt, 1.2 V, 27 °C), slow_hot (ss, 1.08 V, 85 °C,
 wcs passives), slow_cold (ss, 1.08 V, −20 °C, wcs) and fast_cold (ff,
-1.32 V, −20 °C, bcs). All figures are from the schematic, except that the
-model row compares the behavioural model of section 9 with the schematic.
+1.32 V, −20 °C, bcs). All figures are extracted, except that the model row
+compares the behavioural model of section 9 with the extracted core.
 
 | Parameter | Testbench | Limit | Typical | Worst (corner) |
 |---|---|---|---|---|
-| Unity-gain bandwidth, fast | ac_fast | ≥ 50 MHz | 145.7 MHz | 104.8 MHz (slow_hot) |
-| Unity-gain bandwidth, slow | ac_slow | ≥ 6 MHz | 14.7 MHz | 11.0 MHz (slow_hot) |
-| Phase margin, fast | ac_fast | ≥ 55° | 72.2° | 68.8° (fast_cold) |
-| Phase margin, slow | ac_slow | ≥ 55° | 73.6° | 69.7° (fast_cold) |
-| CM-loop phase margin, fast | cmloop_fast | ≥ 45° | 71.8° | 68.8° (fast_cold) |
-| CM-loop phase margin, slow | cmloop_slow | ≥ 45° | 73.2° | 69.7° (fast_cold) |
+| Unity-gain bandwidth, fast | ac_fast | ≥ 50 MHz | 116.9 MHz | 81.8 MHz (slow_hot) |
+| Unity-gain bandwidth, slow | ac_slow | ≥ 6 MHz | 13.0 MHz | 9.71 MHz (slow_hot) |
+| Phase margin, fast | ac_fast | ≥ 55° | 87.4° | 85.0° (fast_cold) |
+| Phase margin, slow | ac_slow | ≥ 55° | 75.1° | 71.6° (fast_cold) |
+| CM-loop phase margin, fast | cmloop_fast | ≥ 45° | 79.4° | 77.3° (fast_cold) |
+| CM-loop phase margin, slow | cmloop_slow | ≥ 45° | 72.9° | 69.6° (fast_cold) |
 | DC gain, fast | ac_fast | ≥ 60 dB | 72.4 dB | 65.1 dB (slow_hot) |
-| DC gain, slow | ac_slow | ≥ 60 dB | 75.2 dB | 70.4 dB (slow_hot) |
-| Settling to 0.1 %, fast, gain of 2 | settle_fast | ≤ 120 ns | 32.8 ns | 43.7 ns (slow_hot) |
+| DC gain, slow | ac_slow | ≥ 60 dB | 75.3 dB | 70.4 dB (slow_hot) |
+| Settling to 0.1 %, fast, gain of 2 | settle_fast | ≤ 120 ns | 46.8 ns | 62.2 ns (slow_hot) |
 | Supply power, fast, IREF included | power | ≤ 1.3 mW | 1.107 mW | typical only |
 | Supply power, slow, IREF included | power | ≤ 0.2 mW | 0.180 mW | typical only |
-| Gain error at ±0.25 V in, both modes | function | ≤ 0.5 % typical, ≤ 1 % | 0.081 % | 0.225 % (slow_hot) |
-| Start-up from a 1 µs ramp, gain-of-2 stage | startup | ≤ 5 µs | 1.01 µs | 1.10 µs (slow_hot) |
-| Model against transistors, fast-mode settling | model | ≤ 15 % | 1.8 % | 3.0 % (fast_cold) |
-| Offset sigma, 30 samples (stretch) | offset | ≤ 3 mV | 1.87 mV | typical only |
-| Recovery to 0.1 %, slow to fast (stretch) | modechange | ≤ 500 ns | 202 ns | 204 ns (slow_cold) |
-| Recovery to 0.1 %, fast to slow (stretch) | modechange | ≤ 500 ns | 327 ns | 383 ns (slow_cold) |
+| Gain error at ±0.25 V in, both modes | function | ≤ 0.5 % typical, ≤ 1 % | 0.085 % | 0.231 % (slow_hot) |
+| Start-up from a 1 µs ramp, gain-of-2 stage | startup | ≤ 5 µs | 1.02 µs | 1.10 µs (slow_hot) |
+| Model against transistors, fast-mode settling | model | ≤ 15 % | 3.9 % | 6.0 % (slow_cold) |
+| Offset sigma, 30 samples (stretch) | offset | ≤ 3 mV | 2.27 mV | typical only |
+| Recovery to 0.1 %, slow to fast (stretch) | modechange | ≤ 500 ns | 206 ns | 208 ns (slow_hot) |
+| Recovery to 0.1 %, fast to slow (stretch) | modechange | ≤ 500 ns | 338 ns | 400 ns (slow_cold) |
 
 The project adds rows of its own, shown below with the same corners. The
 reset-phase rows measure the loops with each input joined to its opposite
 output, and the offset rows repeat the stage with 5.6 mV (3 sigma) of input
-offset of either sign.
+offset of either sign. The mismatch rows use fixed seeds, one run a sample.
+The drift rows hold the operating point of the AC benches, which ngspice
+reaches at slow_cold only through its transient fallback, against a 2 µs
+transient started from it.
 
 | Parameter | Testbench | Limit | Typical | Worst (corner) |
 |---|---|---|---|---|
-| Phase margin in reset, fast | ac_reset_fast | ≥ 55° | 67.4° | 64.8° (slow_hot) |
-| Phase margin in reset, slow | ac_reset_slow | ≥ 55° | 67.6° | 65.1° (fast_cold) |
-| CM-loop phase margin in reset, fast | cmloop_fast | ≥ 45° | 54.6° | 50.6° (fast_cold) |
-| CM-loop phase margin in reset, slow | cmloop_slow | ≥ 45° | 63.0° | 60.0° (fast_cold) |
-| Gain error with 5.6 mV offset | function | ≤ 1 % | 0.081 % | 0.236 % (slow_hot) |
-| Settling with 5.6 mV offset | settle_offset | ≤ 120 ns | 32.9 ns | 43.7 ns (slow_hot) |
-| Start-up in unity feedback, 10 µs ramp, from the ramp's start | startup_unity | ≤ 15 µs | 9.85 µs | 9.94 µs (fast_cold) |
-| Settling of the model with its fitted parameters (model) | model | ≤ 120 ns | 32.2 ns | 42.8 ns (slow_hot) |
+| Phase margin in reset, fast | ac_reset_fast | ≥ 55° | 77.9° | 73.2° (slow_hot) |
+| Phase margin in reset, slow | ac_reset_slow | ≥ 55° | 69.5° | 67.4° (fast_cold) |
+| CM-loop phase margin in reset, fast | cmloop_fast | ≥ 45° | 62.6° | 60.3° (fast_cold) |
+| CM-loop phase margin in reset, slow | cmloop_slow | ≥ 45° | 62.5° | 59.7° (fast_cold) |
+| Gain error with 5.6 mV offset | function | ≤ 1 % | 0.085 % | 0.242 % (slow_hot) |
+| Settling with 5.6 mV offset | settle_offset | ≤ 120 ns | 47.0 ns | 62.3 ns (slow_hot) |
+| Start-up in unity feedback, 10 µs ramp, from the ramp's start | startup_unity | ≤ 15 µs | 9.84 µs | 9.94 µs (fast_cold) |
+| Settling of the model with its fitted parameters | model | ≤ 120 ns | 45.0 ns | 60.0 ns (slow_hot) |
+| Offset sigma, 30 samples each | offset | ≤ 3 mV | 2.27 mV | 2.27 mV (slow_hot) |
+| Output CM error in unity feedback, 10 samples | offset | ≤ 30 mV | | 17.0 mV (slow_hot, sample 1) |
+| Settling to 0.1 %, fast, 10 samples | settle_fast | ≤ 120 ns | | 63.5 ns (slow_hot, sample 10) |
+| Operating-point drift, AC and CM benches | ac_fast, ac_slow, cmloop_fast, cmloop_slow | ≤ 1 mV | | 0.00005 mV |
+| N+ to ptap1, largest distance (LU.b) | rules | ≤ 20 µm | 7.96 µm | drawn GDS |
+
+The extracted core and the schematic with the estimated loads at the wire
+budgets are compared below at the worst corner of each row. The schematic
+column comes from the whole run at commit 8080b78, the extracted column
+from the run at 8b6e3ba, with the same sizes.
+
+| Parameter | Corner | Schematic | Extracted |
+|---|---|---|---|
+| Unity-gain bandwidth, fast | slow_hot | 81.2 MHz | 81.8 MHz |
+| Unity-gain bandwidth, slow | slow_hot | 9.72 MHz | 9.71 MHz |
+| Phase margin, fast | fast_cold | 83.5° | 85.0° |
+| Phase margin, slow | fast_cold | 71.2° | 71.6° |
+| CM-loop phase margin, fast | fast_cold | 76.1° | 77.3° |
+| CM-loop phase margin, slow | fast_cold | 70.5° | 69.6° |
+| CM-loop phase margin in reset, fast | fast_cold | 60.5° | 60.3° |
+| Phase margin in reset, fast | slow_hot | 72.4° | 73.2° |
+| DC gain, fast | slow_hot | 65.1 dB | 65.1 dB |
+| Settling to 0.1 %, fast | slow_hot | 62.3 ns | 62.2 ns |
+| Gain error, both modes | slow_hot | 0.227 % | 0.231 % |
+| Model against transistors | slow_cold | 5.6 % | 6.0 % |
+| Offset sigma, 30 samples | slow_hot | 1.88 mV | 2.27 mV |
+
+The extracted wire loads sit under the budgets that the schematic carried
+(section 6.6), so most figures move by under 2 %. The offset sigma differs
+by more because the extracted netlist draws mismatch for every finger on
+its own, so the two runs sample different draws.
 
 The output common mode in the gain-of-2 stage lies between 0.593 and
 0.607 V at the four corners in both modes (function), and within 7.5 mV of
-0.6 V with the offset. In unity feedback with mismatch the output common
-mode has a sigma of 5.8 mV over the 30 offset samples, and one sample sat
-13 mV low. Settling and start-up include the slew of the 1 V output step at
-a differential slew rate of about 126 V/µs at the typical corner (the model
-bench's open-loop step).
+0.6 V with the offset. In unity feedback with mismatch its sigma is 5.5 mV
+over the 30 offset samples at typical, and the farthest of the 10 samples
+at slow_hot sat 17.0 mV from 0.6 V. Settling and start-up include the slew
+of the 1 V output step at a differential slew rate of about 90 V/µs at the
+typical corner (the model bench's open-loop step).
 
-The typical curves below come from `make plots`.
+The typical curves below come from `make plots` on the schematic with the
+first estimated wire loads, before the layout. They have not been redrawn
+from the extracted core.
 
 ![Open-loop response](img/open_loop.png)
 
@@ -180,13 +221,13 @@ amplifier's sense-side diode.
 Each side has a PMOS common-source device M6 of 16 fingers at L = 0.25 µm
 and an NMOS sink of 23 fingers against a diode of 2 on IB2 (about 290 µA a
 side fast, 45 µA slow). The Cc bank of each side holds Cc_fast, three cmim
-units of 10 µm in series with a 2 kΩ rppd nulling resistor (7 µm), and
+units of 12 µm in series with a 1.9 kΩ rppd nulling resistor (7 µm), and
 Cc_extra, seven units of 10 µm behind transmission gates at both plates.
 When Cc_extra is out, both its plates are held at VOCM.
 
 ### 6.3 Common-mode loop
 
-Each output is sensed by four rhigh segments of 27 µm (about 320 kΩ a leg
+Each output is sensed by four rhigh segments of 27 µm (about 350 kΩ a leg
 at the typical corner), shunted by a 7 µm cmim. The error amplifier is a
 five-transistor stage with both loads diode-connected, so the sense-side
 current follows CMI both ways. Its tail is 7.75 IB3 units (78 µA fast,
@@ -205,7 +246,8 @@ the slow-mode power.
 ### 6.5 Operating point at slow_hot
 
 The small-signal parameters at slow_hot in fast mode come from
-`make design` (schematic) and are listed below.
+`make design` (schematic with the first estimated wire loads, before the
+layout) and are listed below.
 
 | Device | Id | gm | gm/gds |
 |---|---|---|---|
@@ -222,6 +264,55 @@ and 68 fF in slow mode. With CMI swept from 0.55 to 0.65 V the sense-side
 diode current of the error amplifier runs from 24.4 to 49.1 µA in fast mode
 and from 4.4 to 12.5 µA in slow mode, through the balance at VOCM.
 
+### 6.6 Layout
+
+layout/pigota_core.py draws the core from the kit's PCells (nmos, pmos,
+cmim, rppd, rhigh, ptap1, ntap1, via_stack) and writes
+build/gds/pigota_core.gds (`make gds`). The sizes are read from
+spice/pigota_sizes.spice, so a resize redraws without an edit, and a size
+that the PCells would draw broken stops the script with the parameter's
+name. Each leaf is a subcell. The cell is 127 by 109 µm (13,843 µm²) and
+is mirrored about its vertical axis with the P side on the left.
+
+![pigota_core as drawn](img/pigota_core.png)
+
+The floorplan is given below, top to bottom.
+
+| Row | Centre | Each side |
+|---|---|---|
+| Amplifier, NWell | Stage-1 loads (fixed and CM fingers in one row), PMOS cascodes and their bias | M6 and M8 |
+| Amplifier, substrate | NMOS cascodes, the pair in two rows (ABBAAB over BAABBA) with a dummy at each end, the tail row with the IB1 diodes | M7 and M9, split over a ptap1 row |
+| Banks | | Switches and drivers at the top, Cc_fast and Rz at the inner edge, Cc_extra below |
+| Channel | VSS band, VCMFB and ST straight down, OUT runs to the divider | |
+| CMFB | EA tail row with its diode, pair and loads interdigitated (ABBAABBA), detector, divider legs interleaved P N P N, shunt caps | |
+
+XP and XN reach their banks on Metal2 risers between the bank and the
+amplifier. OUTP and OUTN leave the amplifier downwards to the channel above
+the CMFB and meet the bank's outer run there, so no output wire runs beside
+an X riser or an input. VOCM and CC_SLOW run on Metal4, and VDD reaches
+the CMFB's rail by Metal2 risers outside the banks.
+
+The extracted capacitance of each critical net is given below. Each counts
+every capacitor that Magic extracts on the net, to ground and to other
+nets; the kit's devices (cmim plates, junctions, gates) are in their
+models and not counted here. The figures come from the wires testbench in
+`signoff run signoff/pigota_core.toml`, which also gives zero DRC errors
+and an LVS match.
+
+| Net | Extracted | Budget |
+|---|---|---|
+| XP, XN | 21.81 fF, 21.81 fF | 25 fF each, equal within 2 fF |
+| VCMFB | 25.79 fF | 30 fF |
+| OUTP, OUTN | 53.38 fF, 53.35 fF | 60 fF each |
+| INP, INN | 7.08 fF, 7.70 fF | 15 fF each |
+| XP to OUTP, XN to OUTN | 1.80 fF each | 2 fF each |
+| INP to OUTN minus INP to OUTP, and for INN | 0.000 fF | 0.5 fF |
+
+Every portion of N+ active outside NWell lies within 7.96 µm of a ptap1,
+by the project's own measurement (layout/rules.py). The kit's LU.b, as
+signoff runs it, passes a device that touches the grown tap anywhere, so it
+is not relied on for this.
+
 ## 7. Sizing
 
 The pair, Cc_fast and M6 come from sizing/size.py, which applies the Miller
@@ -229,22 +320,25 @@ relations with the node-X capacitance and then retargets unity-gain
 bandwidth, slew rate and phase margin with monomial interpolants fitted to
 every earlier ngspice result, after Kuo, Chen and Parng, "An Automatic
 Synthesizer for CMOS Operational Amplifiers", sections 4 and 5. Its second
-evaluation met the targets at the typical corner with 145.7 MHz, 127.2 V/µs
-and 72.2°. The pair is held at six fingers (headroom and offset) and the
-Cc_fast unit at 10 µm (the common-mode loop's margin in reset), so the
+evaluation met the targets (90 MHz, 85 V/µs, 60°) at the typical corner
+with 117.5 MHz, 90.7 V/µs and 88.0° (schematic, sizing/history.csv). The
+pair is held at six fingers (headroom and offset) and the Cc_fast unit at
+12 µm (the reset-phase margins with the wire loads of the layout), so the
 bandwidth lands above its target. The other sizes are fixed in the script
 with their reasons.
 
 ## 8. Crossings
 
-The shortest benches were also run once at the crossings of the ranges
-(ff at 1.08 V and 85 °C, ss at 1.32 V and −20 °C, ss hot with bcs passives,
-ff cold with wcs passives), outside CI, by `make crossings`. The lowest
-figures there were 65.1 dB of fast-mode gain and 57.1° of fast-mode
-reset-phase margin (ss hot with bcs passives), and 49.7° of fast-mode
-reset-phase CM margin (ff at 1.08 V and 85 °C). Every row held there after
-the nulling resistor was lengthened; before, the reset-phase margin was
-53.2° at ss hot with bcs passives.
+The shortest benches, function and settle_fast among them, were run once on
+the extracted core at the crossings of the ranges, outside CI, by
+`make crossings` (doc/crossings.md, commit 8b6e3ba with only documents
+changed). The crossings are fs and sf at 1.08 V and −20 °C, ff at 1.08 V
+and 85 °C, ss at 1.32 V and −20 °C, ss hot with bcs passives and ff cold
+with wcs passives. Every row held at every crossing. The lowest figures
+were 56.6° of fast-mode reset-phase CM margin (ff at 1.08 V and 85 °C),
+65.7° of fast-mode reset-phase margin (ss hot with bcs passives), 65.1 dB
+of fast-mode gain (ss hot with bcs passives), 0.239 % of gain error (ss hot
+with bcs passives) and 52.7 ns of settling (sf cold at 1.08 V).
 
 ## 9. Behavioural model
 
@@ -270,8 +364,8 @@ geometrically between the two modes (P = P_slow (P_fast/P_slow)^m), and Cin
 linearly.
 
 The parameters are listed below with the figure that each comes from. Every
-fitted figure comes from block runs of the transistor schematic that the
-model testbench makes at the same corner. The open-loop AC and step runs
+fitted figure comes from block runs of the extracted core, through
+$SIGNOFF_NETLIST, that the model testbench makes at the same corner. The open-loop AC and step runs
 use the loads of ac_fast and ac_slow (1.5 pF of cmim and the gain-of-2
 network on each output).
 
@@ -287,47 +381,55 @@ network on each output).
 
 The fitted fast-mode parameters at the four corners are given below, with
 the model's own unity-gain frequency and the transistors' UGB and phase
-margin from the same AC run.
+margin from the same AC run (extracted core). With the extracted core the
+phase lag at unity gain stays near 90°, so fp2 is fitted near its ceiling
+of 100 times the UGB.
 
 | Corner | A0 | fp1 | fp2 | Model UGB | SR | Cin | Transistor UGB, PM |
 |---|---|---|---|---|---|---|---|
-| typical | 72.4 dB | 33.7 kHz | 513 MHz | 136.5 MHz | 127.0 V/µs | 49.3 fF | 145.6 MHz, 72.1° |
-| slow_hot | 65.1 dB | 57.2 kHz | 401 MHz | 100.2 MHz | 102.4 V/µs | 47.7 fF | 104.8 MHz, 74.2° |
-| slow_cold | 73.1 dB | 28.2 kHz | 657 MHz | 125.3 MHz | 95.1 V/µs | 49.0 fF | 137.2 MHz, 75.3° |
-| fast_cold | 75.5 dB | 32.1 kHz | 605 MHz | 183.6 MHz | 155.8 V/µs | 51.7 fF | 199.7 MHz, 68.8° |
+| typical | 72.4 dB | 24.4 kHz | 11.7 GHz | 102.1 MHz | 91.0 V/µs | 52.9 fF | 116.9 MHz, 87.3° |
+| slow_hot | 65.1 dB | 41.1 kHz | 8.18 GHz | 74.3 MHz | 74.4 V/µs | 51.1 fF | 81.8 MHz, 88.1° |
+| slow_cold | 73.1 dB | 20.4 kHz | 11.1 GHz | 92.4 MHz | 67.9 V/µs | 52.2 fF | 111.0 MHz, 90.7° |
+| fast_cold | 75.5 dB | 23.3 kHz | 11.3 GHz | 139.5 MHz | 111.4 V/µs | 55.5 fF | 166.2 MHz, 85.0° |
 
 The slow-mode parameters are fitted in the same way and are given below.
 They are not compared with the transistors in any run. At slow_cold the
 transistors' phase lag at unity gain is under 90°, so fp2 stands at its
-ceiling and the model's UGB is 14.2 MHz against the transistors' 19.9 MHz.
+ceiling and the model's UGB is 12.4 MHz against the transistors' 16.0 MHz.
 
 | Corner | A0 | fp1 | fp2 | Model UGB | SR | Cin | Transistor UGB, PM |
 |---|---|---|---|---|---|---|---|
-| typical | 75.2 dB | 2.60 kHz | 50.5 MHz | 14.5 MHz | 9.53 V/µs | 38.5 fF | 14.6 MHz, 73.6° |
-| slow_hot | 70.4 dB | 3.35 kHz | 63.0 MHz | 10.9 MHz | 7.95 V/µs | 37.3 fF | 11.0 MHz, 80.0° |
-| slow_cold | 77.0 dB | 2.00 kHz | 1992.8 MHz | 14.2 MHz | 6.67 V/µs | 38.3 fF | 19.9 MHz, 95.0° |
-| fast_cold | 79.7 dB | 2.14 kHz | 55.9 MHz | 19.5 MHz | 11.61 V/µs | 40.5 fF | 20.1 MHz, 69.7° |
+| typical | 75.3 dB | 2.29 kHz | 49.2 MHz | 12.8 MHz | 8.41 V/µs | 42.7 fF | 13.0 MHz, 75.1° |
+| slow_hot | 70.4 dB | 2.95 kHz | 55.1 MHz | 9.62 MHz | 7.04 V/µs | 41.2 fF | 9.70 MHz, 79.9° |
+| slow_cold | 77.0 dB | 1.74 kHz | 1603 MHz | 12.4 MHz | 5.93 V/µs | 42.1 fF | 16.0 MHz, 94.5° |
+| fast_cold | 79.7 dB | 1.88 kHz | 54.7 MHz | 17.3 MHz | 10.2 V/µs | 44.9 fF | 17.8 MHz, 71.6° |
 
 The model testbench then runs the settle_fast deck twice, once with the
 transistors and once with the model in the place of the IP, with the same
 stage, sources and measures. The results are given below. The
 specification requires agreement within 15 %.
 
-| Corner | Transistors (schematic) | Model | Difference |
+| Corner | Transistors (extracted) | Model | Difference |
 |---|---|---|---|
-| typical | 32.79 ns | 32.21 ns | 1.77 % |
-| slow_hot | 43.66 ns | 42.80 ns | 1.98 % |
-| slow_cold | 38.71 ns | 37.61 ns | 2.85 % |
-| fast_cold | 25.01 ns | 24.27 ns | 2.95 % |
+| typical | 46.82 ns | 44.98 ns | 3.93 % |
+| slow_hot | 62.22 ns | 60.03 ns | 3.53 % |
+| slow_cold | 54.77 ns | 51.48 ns | 6.02 % |
+| fast_cold | 35.70 ns | 33.85 ns | 5.19 % |
 
 ## 10. Verification status
 
-The four corners above ran every testbench of the specification, plus the
-project's start-up, reset-load and model-settling rows. The mismatch run
-has 30 samples at the typical corner only. The following were not run or
-not built: the layout and its extraction, a slow-mode comparison of the
-model with the transistors, noise, and a mode change driven by the
-controller's synthesised cells (the mode-change bench drives the controls
-from clocked sources in the controller's order). At slow_cold ngspice
-reaches the operating point of the AC benches only through its transient
-fallback.
+Both configurations ran whole at commit 8b6e3ba. signoff/pigota.toml ran
+every testbench of the specification and the project's own rows at the
+four corners on the extracted core, with mismatch at typical, slow_hot and
+fast_cold (offset, 30 samples each) and at slow_hot (output common mode and
+settling, 10 samples each), and caught every planted fault. It ended in
+SIGNOFF PASS in 5 min 9 s. signoff/pigota_core.toml gave zero DRC errors,
+an LVS match and the wire rows of section 6.6, and ended in SIGNOFF PASS.
+
+The following were not run or not built: a slow-mode comparison of the
+model with the transistors, noise, PSRR and CMRR, a mode change driven by
+the controller's synthesised cells (the mode-change bench drives the
+controls from clocked sources in the controller's order), the kit's density
+and antenna rules, and the own measurement of the kit's wide-line spacing
+rule. The curves of section 4 were not redrawn from the extracted core. The
+bias block has no layout.

@@ -164,3 +164,64 @@ Fix: the nulling resistor is 7 um of rppd (about 2 kohm) instead of 5 um.
 With the larger margin the sizing loop stopped on a Cc unit of 9 um, which
 raised the bandwidth and cut the reset-phase common-mode margin to 43 deg at
 fast_cold, so size.py now holds the Cc unit at 10 um or more.
+
+## 12. Reset-phase margin thin again with the wire budgets
+
+Symptom: with the estimated wire loads raised to the budgets of the layout
+plan (25 fF on each X, 60 fF on each output, 30 fF on VCMFB, 15 fF on each
+input) and 2 fF from each X to its own output, the fast-mode reset-phase
+margin at ss MOS, bcs passives, 1.08 V and 85 C read 56.2 deg.
+
+Cause: the X-to-OUT coupling is in parallel with Cc_fast and bypasses the
+nulling resistor, and the larger X and output loads pull the second pole
+down.
+
+Fix, first try: a longer nulling resistor (11 um, 2.9 kohm) gave 63.8 deg
+there, but it brought the zero down onto the fast-mode crossover. The
+fast-mode UGB at fast_cold rose from 164 to 267 MHz, its margin fell to
+59.7 deg, and the model's settling error reached 14.1 % at slow_cold,
+because the model has no zero. Fix kept: the resistor stays at 7 um and the
+Cc_fast unit grows from 10 to 12 um (the sizing script's lower bound). The
+crossing reads 65.1 deg, fast_cold keeps 83.5 deg, and the model error is
+5.6 % (schematic, signoff sim at the named corners).
+
+## 13. X-to-output coupling at the limit in the first assembly
+
+Symptom: the first assembled core extracted 1.999 fF from XP to OUTP
+against the 2 fF budget.
+
+Cause: 1.57 fF sits inside the amplifier, mostly the Metal1 drain strips of
+M6 beside its 0.25 um gate fingers, and the X and OUT risers between the
+bank and the amplifier ran side by side for 8 um.
+
+Fix: OUT now leaves the amplifier downwards to the channel above the CMFB
+and meets the bank's outer run there, so no OUT wire runs beside the X
+riser. The coupling is 1.80 fF (signoff extract of the drawn core). Moving
+the X riser away from the amplifier's edge alone made it worse (2.10 fF).
+
+## 14. The model fault went silent once the core was drawn
+
+Symptom: the planted Cc-unit fault in the sizes file no longer failed the
+model's settling row.
+
+Cause: the sizes reach the simulated netlist only through the layout
+script, GDS and extraction, and the fault did not redraw the GDS.
+
+Fix: the fault carries build = "make gds", and `make gds` always redraws,
+so a patched copy never keeps an older GDS.
+
+## 15. Layout slips met while drawing the leaves
+
+The leaves were drawn and checked one at a time with a scratch
+configuration of kind analog before the core was assembled.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| M1.b notch at the IB2 diode | A via pad on the 0.26 um gate bar stood 0.015 um proud beside the drain strip | The stack moved 0.25 um away |
+| M2.d, M3.d and M4.d minimum area | The kit's via stack leaves a 0.058 um2 pad on each inner metal | Inner pads of 0.4 x 0.4 um, or 0.2 x 0.74 um on Metal2 |
+| Cnt.d on single-finger gate straps | The lone contact sat 0.02 um off centre, leaving 0.06 um of poly | The poly bar is widened for one finger |
+| NBL.a at the ntap1 corner | ntap1 draws its own nBuLay, and its union with the one grown from the NWell leaves slivers | nBuLay drawn over the whole well |
+| TM1.b between cmim units | The cmim PCell draws TopMetal1 only 0.04 um past the MIM, so units 0.6 um apart leave 0.52 um gaps | Same-net plates filled solid, different nets 1.8 um apart |
+| LVS device count 7 against 4 in the EA loads | A drain column stopped at the gate bar and left the drain via as an island | The column runs to the lower of the two |
+| LVS "reaches its net only through the substrate" | The VSS trunk of the CMFB had no via onto its Metal3 bus | Via added |
+| OUT at 32 fF in the first bank | The bank's VSS wire ran 0.3 um beside the 54 um OUT wire | VSS moved to the inner edge, VOCM under the plates |
