@@ -20,10 +20,11 @@ from benches.rerun import rerun, signoff_deck  # noqa: E402
 OUT = ROOT / "build" / "plots"
 IMAGES = ROOT / "doc" / "img"
 
-# vectors written before .endc, one wrdata file per bench
+# vectors written before .endc, one wrdata file per bench; the AC benches
+# end on their operating-point transient, so their AC plot is named
 WRITES = {
-    "ac_fast":       "wrdata wave.dat gdb gph",
-    "ac_slow":       "wrdata wave.dat gdb gph",
+    "ac_fast":       "setplot ac1\nwrdata wave.dat gdb gph",
+    "ac_slow":       "setplot ac1\nwrdata wave.dat gdb gph",
     "settle_fast":   "wrdata wave.dat vod v(outp) v(outn)",
     "startup_unity": "wrdata wave.dat v(outp) v(outn)",
 }
@@ -55,7 +56,7 @@ def open_loop():
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):
         axis.grid(True, which="both", linewidth=0.3)
-    figure.suptitle("Open-loop Vod/Vid, typical corner, schematic")
+    figure.suptitle("Open-loop Vod/Vid, typical corner, extracted core")
     figure.tight_layout()
     figure.savefig(IMAGES / "open_loop.png", dpi=100)
 
@@ -70,7 +71,7 @@ def settling():
     axis.set_ylabel("V")
     axis.grid(True, linewidth=0.3)
     axis.legend()
-    axis.set_title("Fast-mode settling in the gain-of-2 stage, typical, schematic")
+    axis.set_title("Fast-mode settling in the gain-of-2 stage, typical, extracted core")
     figure.tight_layout()
     figure.savefig(IMAGES / "settle_fast.png", dpi=100)
 
@@ -84,7 +85,7 @@ def start_up():
     axis.set_ylabel("V")
     axis.grid(True, linewidth=0.3)
     axis.legend()
-    axis.set_title("Unity feedback, 10 us supply ramp, slow mode, typical, schematic")
+    axis.set_title("Unity feedback, 10 us supply ramp, slow mode, typical, extracted core")
     figure.tight_layout()
     figure.savefig(IMAGES / "startup_unity.png", dpi=100)
 

@@ -79,7 +79,7 @@ The project needs ngspice, OpenVAF, Icarus Verilog, Yosys with read_slang,
 OpenROAD with the ORFS flow under $FLOW_HOME, KLayout, Magic, netgen, the
 ihp-sg13g2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off
 command, which is required. `.ci/run` stops when one of them is missing
-and installs pytest and numpy into build/venv.
+and installs pytest, numpy and klayout into build/venv.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
 line of `SIGNOFF OPEN` means that every failing item is listed in

@@ -177,9 +177,8 @@ at slow_hot sat 17.0 mV from 0.6 V. Settling and start-up include the slew
 of the 1 V output step at a differential slew rate of about 90 V/µs at the
 typical corner (the model bench's open-loop step).
 
-The typical curves below come from `make plots` on the schematic with the
-first estimated wire loads, before the layout. They have not been redrawn
-from the extracted core.
+The typical curves below come from `make plots`, which reruns the
+testbenches on the extracted core.
 
 ![Open-loop response](img/open_loop.png)
 
@@ -431,5 +430,4 @@ model with the transistors, noise, PSRR and CMRR, a mode change driven by
 the controller's synthesised cells (the mode-change bench drives the
 controls from clocked sources in the controller's order), the kit's density
 and antenna rules, and the own measurement of the kit's wide-line spacing
-rule. The curves of section 4 were not redrawn from the extracted core. The
-bias block has no layout.
+rule. The bias block has no layout.
