@@ -80,10 +80,12 @@ def check_sizes(sizes, path):
 class Drawer:
     """Shapes, PCells, vias and pins in one cell, all in um."""
 
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, labels=True):
         self.layout = layout
         self.cell = cell
         self.lib = pya.Library.library_by_name("SG13_dev")
+        self.labels = labels
+        self.ports = {}
 
     def layer(self, name, purpose=None):
         number, datatype = LAYERS[name]
@@ -112,6 +114,16 @@ class Drawer:
         self.box(metal, x1, y1, x2, y2, purpose=2)
         text = pya.DText(net, pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2)))
         self.cell.shapes(self.layout.layer(PIN_LAYERS[metal], 25)).insert(text)
+
+    def port(self, net, metal, x1, y1, x2, y2):
+        """A leaf's pin, kept in ports and labelled only when the leaf is
+        drawn alone; the core labels its own ports."""
+        x1, y1, x2, y2 = (round(v, 3) for v in (x1, y1, x2, y2))
+        if self.labels:
+            self.pin(net, metal, x1, y1, x2, y2)
+        else:
+            self.box(metal, x1, y1, x2, y2)
+        self.ports.setdefault(net, []).append((metal, (x1, y1, x2, y2)))
 
     # ---- MOS ----------------------------------------------------------------
     def mos(self, kind, w, l, ng, x, y):
@@ -433,15 +445,8 @@ def draw_amp(layout, sizes, labels=True):
     W = 2 * A
     y = floorplan(s)
     cell = layout.create_cell("pigota_amp")
-    d = AmpDrawer(layout, cell)
-    ports = {}
-
-    def port(net, metal, x1, y1, x2, y2):
-        if labels:
-            d.pin(net, metal, x1, y1, x2, y2)
-        else:
-            d.box(metal, x1, y1, x2, y2)
-        ports.setdefault(net, []).append((metal, (x1, y1, x2, y2)))
+    d = AmpDrawer(layout, cell, labels)
+    ports, port = d.ports, d.port
 
     # mirrored sides
     side = layout.create_cell("pigota_amp_side")
@@ -704,17 +709,9 @@ def hwire(d, y, x1, x2):
 # ---- leaf -------------------------------------------------------------------
 def draw_ccbank(layout, sizes, labels=True):
     cell = layout.create_cell("pigota_ccbank")
-    d = Drawer(layout, cell)
-    ports = {}
+    d = Drawer(layout, cell, labels)
+    ports, pin = d.ports, d.port
     taps = {}
-
-    def pin(net, metal, x1, y1, x2, y2):
-        x1, y1, x2, y2 = (round(v, 3) for v in (x1, y1, x2, y2))
-        if labels:
-            d.pin(net, metal, x1, y1, x2, y2)
-        else:
-            d.box(metal, x1, y1, x2, y2)
-        ports.setdefault(net, []).append((metal, (x1, y1, x2, y2)))
 
     def tap(net, x, y):
         d.via(x, y, "Metal2", "Metal3")
@@ -1056,17 +1053,10 @@ def centroid_units(count):
 # ---- leaf -------------------------------------------------------------------
 def draw_cmfb(layout, sizes, labels=True):
     cell = layout.create_cell("pigota_cmfb")
-    d = Drawer(layout, cell)
+    d = Drawer(layout, cell, labels)
     w = Wiring(d)
     axis = WIDTH / 2
-    ports = {}
-
-    def pin(net, metal, x1, y1, x2, y2):
-        if labels:
-            d.pin(net, metal, x1, y1, x2, y2)
-        else:
-            d.box(metal, x1, y1, x2, y2)
-        ports.setdefault(net, []).append((metal, (x1, y1, x2, y2)))
+    ports, pin = d.ports, d.port
 
     wf_load, l_load = sizes["wf_load"], sizes["l_load"]
 
