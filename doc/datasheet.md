@@ -281,9 +281,16 @@ The floorplan is given below, top to bottom.
 |---|---|---|
 | Amplifier, NWell | Stage-1 loads (fixed and CM fingers in one row), PMOS cascodes and their bias | M6 and M8 |
 | Amplifier, substrate | NMOS cascodes, the pair in two rows (ABBAAB over BAABBA) with a dummy at each end, the tail row with the IB1 diodes | M7 and M9, split over a ptap1 row |
-| Banks | | Switches and drivers at the top, Cc_fast and Rz at the inner edge, Cc_extra below |
+| Banks | | Switches and drivers at the top, Cc_fast and Rz at the inner edge, Cc_extra in the outer column beside them and in both columns below |
 | Channel | VSS band, VCMFB and ST straight down, OUT runs to the divider | |
-| CMFB | EA tail row with its diode, pair and loads interdigitated (ABBAABBA), detector, divider legs interleaved P N P N, shunt caps | |
+| CMFB | EA tail row with its diode, pair and loads interdigitated (ABBAABBA, no dummies), detector, divider legs interleaved P N P N, shunt caps | |
+
+The plan's floorplan put Cc_fast beside the pair row and Cc_extra beside
+the tail row, and M6 and M8 beside the loads. As drawn, each bank is a
+column as tall as the amplifier and the CMFB's upper rows together, and M6
+and M8 sit beside the PMOS cascodes, so their gate straps lie on the X
+line. The amplifier rests on the CMFB to keep VCMFB short, so each X riser
+runs 37 µm up to its bank's X pin.
 
 XP and XN reach their banks on Metal2 risers between the bank and the
 amplifier. OUTP and OUTN leave the amplifier downwards to the channel above
