@@ -287,8 +287,8 @@ The floorplan is given below, top to bottom.
 
 The plan's floorplan put Cc_fast beside the pair row and Cc_extra beside
 the tail row, and M6 and M8 beside the loads. As drawn, each bank is a
-column as tall as the amplifier and the CMFB's upper rows together, and M6
-and M8 sit beside the PMOS cascodes, so their gate straps lie on the X
+column 66 µm tall beside the 34 µm of the amplifier, and M6 and M8 sit
+beside the PMOS cascodes, so their gate straps lie on the X
 line. The amplifier rests on the CMFB to keep VCMFB short, so each X riser
 runs 37 µm up to its bank's X pin.
 
