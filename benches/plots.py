@@ -43,6 +43,19 @@ def waveform(bench):
     return data[:, 0], data[:, 1::2]
 
 
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(IMAGES / f"{name}.png", dpi=100)
+
+
+def time_axis(axis, unit, title):
+    axis.set_xlabel(f"time ({unit})")
+    axis.set_ylabel("V")
+    axis.grid(True, linewidth=0.3)
+    axis.legend()
+    axis.set_title(title)
+
+
 def open_loop():
     figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     for bench, label in (("ac_fast", "fast"), ("ac_slow", "slow")):
@@ -57,8 +70,7 @@ def open_loop():
     for axis in (magnitude, phase):
         axis.grid(True, which="both", linewidth=0.3)
     figure.suptitle("Open-loop Vod/Vid, typical corner, extracted core")
-    figure.tight_layout()
-    figure.savefig(IMAGES / "open_loop.png", dpi=100)
+    save(figure, "open_loop")
 
 
 def settling():
@@ -67,13 +79,8 @@ def settling():
     axis.plot(time * 1e9, columns[:, 0], label="Vod")
     axis.plot(time * 1e9, columns[:, 1], label="OUTP", linewidth=0.8)
     axis.plot(time * 1e9, columns[:, 2], label="OUTN", linewidth=0.8)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("V")
-    axis.grid(True, linewidth=0.3)
-    axis.legend()
-    axis.set_title("Fast-mode settling in the gain-of-2 stage, typical, extracted core")
-    figure.tight_layout()
-    figure.savefig(IMAGES / "settle_fast.png", dpi=100)
+    time_axis(axis, "ns", "Fast-mode settling in the gain-of-2 stage, typical, extracted core")
+    save(figure, "settle_fast")
 
 
 def start_up():
@@ -81,13 +88,8 @@ def start_up():
     figure, axis = plt.subplots(figsize=(6, 3.5))
     axis.plot(time * 1e6, columns[:, 0], label="OUTP")
     axis.plot(time * 1e6, columns[:, 1], label="OUTN", linestyle="--")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.grid(True, linewidth=0.3)
-    axis.legend()
-    axis.set_title("Unity feedback, 10 us supply ramp, slow mode, typical, extracted core")
-    figure.tight_layout()
-    figure.savefig(IMAGES / "startup_unity.png", dpi=100)
+    time_axis(axis, "us", "Unity feedback, 10 us supply ramp, slow mode, typical, extracted core")
+    save(figure, "startup_unity")
 
 
 def main():

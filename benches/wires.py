@@ -12,14 +12,15 @@ any other net. Capacitors of the kit's devices (cap_cmim) are subcircuits,
 not C elements, so they are not counted."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from sizing.size import SizingError, spice_number  # noqa: E402
+
 CELL = "pigota_core"
 NETS = ["XP", "XN", "VCMFB", "OUTP", "OUTN", "INP", "INN"]
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)(?:[fF])?$")
 
 
 class WireError(RuntimeError):
@@ -27,10 +28,10 @@ class WireError(RuntimeError):
 
 
 def spice_value(text):
-    match = VALUE.match(text)
-    if not match:
-        raise WireError(f"not a capacitance: {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    try:
+        return spice_number(text)
+    except SizingError:
+        raise WireError(f"not a capacitance: {text!r}") from None
 
 
 def cell_lines(text, cell=CELL):

@@ -2,7 +2,6 @@
 # pigota_core.py  Draws pigota_core from the kit's PCells
 # ----------------------------------------------------------------------------
 import os
-import re
 import sys
 
 if not os.environ.get("PDK_ROOT"):
@@ -15,6 +14,8 @@ import pya                    # noqa: E402
 import sg13g2_pycell_lib      # noqa: E402,F401  registers SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from sizing.size import SizingError, spice_number   # noqa: E402
 
 # ---- layers -----------------------------------------------------------------
 LAYERS = {
@@ -39,7 +40,6 @@ GRID = 0.005    # um
 
 def read_sizes(path=os.path.join(ROOT, "spice", "pigota_sizes.spice")):
     """Every .param of the sizes file, in um for lengths, as floats."""
-    scale = {"u": 1.0, "n": 1e-3, "": 1.0}
     sizes = {}
     try:
         lines = open(path).read().splitlines()
@@ -49,11 +49,12 @@ def read_sizes(path=os.path.join(ROOT, "spice", "pigota_sizes.spice")):
         if not line.lower().startswith(".param"):
             continue
         for word in line.split()[1:]:
-            match = re.fullmatch(r"(\w+)=([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([un]?)", word, re.I)
-            if not match:
-                raise SystemExit(f"sizes: {path}: cannot read {word!r}")
-            name, value, unit = match.groups()
-            sizes[name] = float(value) * scale[unit.lower()]
+            name, _, value = word.partition("=")
+            try:
+                number = spice_number(value)
+            except SizingError:
+                raise SystemExit(f"sizes: {path}: cannot read {word!r}") from None
+            sizes[name] = number if name.startswith("ng_") else number * 1e6
     check_sizes(sizes, path)
     return sizes
 
@@ -1308,10 +1309,20 @@ def draw_cmfb(layout, sizes, labels=True):
 # ============================================================================
 
 # ---- core -------------------------------------------------------------------
-BANK_GAP = 5.0     # bank to amplifier, holds the X and OUT risers
-X_RISER = 2.5
-CHANNEL = 2.0     # CMFB to the rows above, holds the OUT runs to the divider
-OUTER   = 4.0     # VDD riser outside each bank
+BANK_GAP = 5.0    # bank to amplifier, holds the X and OUT risers
+X_RISER  = 2.5    # X riser from the bank's edge, OUT riser as far from the amplifier
+CHANNEL  = 2.0    # CMFB to the rows above, holds the OUT runs to the divider
+OUTER    = 4.0    # VDD riser outside each bank
+
+
+def dogleg(d, start, x_riser, end):
+    """Metal3 from start to the riser, Metal2 up or down it, Metal3 on to end."""
+    (x_start, y_start), (x_end, y_end) = start, end
+    hline(d, "Metal3", y_start, x_riser, x_start)
+    stack(d, x_riser, y_start, "Metal2", "Metal3")
+    vline(d, "Metal2", x_riser, y_start, y_end)
+    stack(d, x_riser, y_end, "Metal2", "Metal3")
+    hline(d, "Metal3", y_end, x_end, x_riser)
 
 
 def centre(box):
@@ -1333,8 +1344,8 @@ def draw_core(layout, sizes):
     top = layout.create_cell("pigota_core")
     d = Drawer(layout, top)
 
-    amp_w, amp_h = amp.dbbox().width(), amp.dbbox().height()
-    bank_w, bank_h = bank.dbbox().width(), bank.dbbox().height()
+    amp_w = amp.dbbox().width()
+    bank_w = bank.dbbox().width()
     cmfb_w, cmfb_h = cmfb.dbbox().width(), cmfb.dbbox().height()
     width = 2 * bank_w + 2 * BANK_GAP + amp_w
     axis = width / 2
@@ -1361,8 +1372,7 @@ def draw_core(layout, sizes):
             return placed(bank_ports, net, 0, row, index=index)[1]
         return placed(bank_ports, net, width - bank_w, row, mirror_about=bank_w, index=index)[1]
 
-    inner = {net: [i for i, (_, b) in enumerate(bank_ports[net]) if b[2] >= bank_w - 0.01]
-             for net in ("X", "OUT")}
+    inner_x = [i for i, (_, b) in enumerate(bank_ports["X"]) if b[2] >= bank_w - 0.01][0]
     outer_out = [i for i, (_, b) in enumerate(bank_ports["OUT"]) if b[0] <= 0.01][0]
 
     # ---- VSS across the channel ---------------------------------------------
@@ -1380,34 +1390,18 @@ def draw_core(layout, sizes):
         out_riser = edge + sign * (BANK_GAP - X_RISER)
 
         amp_x_pin = amp_pin("XP" if side == "P" else "XN")
-        bank_x_pin = bank_pin("X", side, inner["X"][0])
-        y_amp, y_bank = centre(amp_x_pin)[1], centre(bank_x_pin)[1]
-        hline(d, "Metal3", y_amp, x_riser, centre(amp_x_pin)[0])
-        stack(d, x_riser, y_amp, "Metal2", "Metal3")
-        vline(d, "Metal2", x_riser, y_amp, y_bank)
-        stack(d, x_riser, y_bank, "Metal2", "Metal3")
-        hline(d, "Metal3", y_bank, centre(bank_x_pin)[0], x_riser)
+        bank_x_pin = bank_pin("X", side, inner_x)
+        dogleg(d, centre(amp_x_pin), x_riser, centre(bank_x_pin))
 
         # OUT leaves the amplifier downwards, so it never runs beside X, and
         # joins the bank's outer run at the divider
-        amp_out_pin = amp_pin("OUTP" if side == "P" else "OUTN")
         sense = cmfb_pin("OUTP" if side == "P" else "OUTN")
-        y_amp, y_run = centre(amp_out_pin)[1], cmfb_h + CHANNEL / 2
-        hline(d, "Metal3", y_amp, out_riser, centre(amp_out_pin)[0])
-        stack(d, out_riser, y_amp, "Metal2", "Metal3")
-        vline(d, "Metal2", out_riser, y_amp, y_run)
-        stack(d, out_riser, y_run, "Metal2", "Metal3")
-        hline(d, "Metal3", y_run, centre(sense)[0], out_riser)
+        y_run = cmfb_h + CHANNEL / 2
+        dogleg(d, centre(amp_pin("OUTP" if side == "P" else "OUTN")), out_riser, (centre(sense)[0], y_run))
 
         # outer edge down to the divider
-        corner = bank_pin("OUT", side, outer_out)
         x_edge = (0 if side == "P" else width) - sign * 1.5
-        y_pin = centre(corner)[1]
-        hline(d, "Metal3", y_pin, x_edge, centre(corner)[0])
-        stack(d, x_edge, y_pin, "Metal2", "Metal3")
-        vline(d, "Metal2", x_edge, y_pin, y_run)
-        stack(d, x_edge, y_run, "Metal2", "Metal3")
-        hline(d, "Metal3", y_run, x_edge, centre(sense)[0])
+        dogleg(d, centre(bank_pin("OUT", side, outer_out)), x_edge, (centre(sense)[0], y_run))
         d.box("Metal3", sense[0], sense[1], sense[2], y_run)
 
     # ---- VOCM on Metal4 under both banks and across the divider -------------
@@ -1449,9 +1443,7 @@ def draw_core(layout, sizes):
     d.pin("VSS", "Metal1", 0, cmfb_h - 1.0, width, row - 0.5)
     for net in ("INP", "INN", "IB1", "IB2"):
         d.pin(net, "Metal3", *amp_pin(net))
-    for net in ("IB3", "CMS", "CMI", "VOCM"):
-        d.pin(net, "Metal3", *cmfb_pin(net))
-    for net in ("OUTP", "OUTN"):
+    for net in ("IB3", "CMS", "CMI", "VOCM", "OUTP", "OUTN"):
         d.pin(net, "Metal3", *cmfb_pin(net))
     d.pin("CC_SLOW", "Metal3", *bank_pin("CC_SLOW", "P"))
     return top
