@@ -11,6 +11,10 @@ export VERILOG_FILES      = rtl/pigota_ctrl.sv
 export SDC_FILE           = flow/ctrl/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# One thread: the detailed router's result depends on the thread count, so
+# the figures must not follow the machine's cores.
+export NUM_CORES = 1
+
 # ---- corners ----
 
 export CORNERS           = slow fast

@@ -225,3 +225,19 @@ configuration of kind analog before the core was assembled.
 | LVS device count 7 against 4 in the EA loads | A drain column stopped at the gate bar and left the drain via as an island | The column runs to the lower of the two |
 | LVS "reaches its net only through the substrate" | The VSS trunk of the CMFB had no via onto its Metal3 bus | Via added |
 | OUT at 32 fF in the first bank | The bank's VSS wire ran 0.3 um beside the 54 um OUT wire | VSS moved to the inner edge, VOCM under the plates |
+
+## 16. CI failed on the landing machine while every local run passed
+
+Symptom: the project's CI failed (make signoff, exit 2) on the machine that
+lands commits, while `.ci/run` on a clean clone here ended in SIGNOFF PASS
+for both configurations. The part of the output on record shows only the
+second configuration, which passed.
+
+Cause: not found from the output on record. One input to the figures did
+depend on the machine: the stock flow ran OpenROAD with one thread per
+core, and its detailed router's result can follow the thread count, while
+the controller's hold slack stands at 0.10 ns against a limit of 0.
+
+Fix: flow/ctrl/config.mk sets NUM_CORES = 1. The flow gives the same
+figures as before here (setup 6.95 ns, hold 0.10 ns, 0 route violations,
+48 s). Whether this was the cause on the landing machine is not known.
