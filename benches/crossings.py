@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.rerun import rerun, signoff_deck  # noqa: E402
-from sizing.retarget import FALLBACK, LogError, parse_figures  # noqa: E402
+from readers.log import FALLBACK, LogError, parse_figures  # noqa: E402
 
 OUT = ROOT / "build" / "crossings"
 WORKERS = max(1, (os.cpu_count() or 2) - 1)

@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from sizing.size import SizingError, spice_number  # noqa: E402
+from readers.cards import CardError, spice_number  # noqa: E402
 
 CELL = "pigota_core"
 NETS = ["XP", "XN", "VCMFB", "OUTP", "OUTN", "INP", "INN"]
@@ -30,7 +30,7 @@ class WireError(RuntimeError):
 def spice_value(text):
     try:
         return spice_number(text)
-    except SizingError:
+    except CardError:
         raise WireError(f"not a capacitance: {text!r}") from None
 
 

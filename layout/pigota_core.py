@@ -15,7 +15,7 @@ import sg13g2_pycell_lib      # noqa: E402,F401  registers SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from sizing.size import SizingError, spice_number   # noqa: E402
+from readers.cards import CardError, read_sizes as read_cards, spice_number   # noqa: E402
 
 # ---- layers -----------------------------------------------------------------
 LAYERS = {
@@ -40,21 +40,14 @@ GRID = 0.005    # um
 
 def read_sizes(path=os.path.join(ROOT, "spice", "pigota_sizes.spice")):
     """Every .param of the sizes file, in um for lengths, as floats."""
-    sizes = {}
     try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise SystemExit(f"sizes: {path}: {error.strerror}")
-    for line in lines:
-        if not line.lower().startswith(".param"):
-            continue
-        for word in line.split()[1:]:
-            name, _, value = word.partition("=")
-            try:
-                number = spice_number(value)
-            except SizingError:
-                raise SystemExit(f"sizes: {path}: cannot read {word!r}") from None
-            sizes[name] = number if name.startswith("ng_") else number * 1e6
+        cards = read_cards(path)
+    except CardError as error:
+        raise SystemExit(f"sizes: {error}") from None
+    sizes = {}
+    for name, value in cards.items():
+        number = spice_number(value)
+        sizes[name] = number if name.startswith("ng_") else number * 1e6
     check_sizes(sizes, path)
     return sizes
 

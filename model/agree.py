@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
+from readers.log import LogError  # noqa: E402
 
 TOP = ROOT / "spice" / "pigota.spice"
 BLOCK = ROOT / "model" / "block.inc"
@@ -43,7 +44,7 @@ def expand(path, dut, top=False):
     line, and every file loses its .end."""
     path = Path(path)
     if not path.is_file():
-        raise fit.LogError(f"{path}: deck missing")
+        raise LogError(f"{path}: deck missing")
     lines = path.read_text().splitlines()
     if top:
         lines = lines[1:]
@@ -81,10 +82,10 @@ def simulate(folder, title, body):
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                                   stdout=handle, stderr=subprocess.STDOUT)
         except OSError as error:
-            raise fit.LogError(f"cannot start ngspice: {error}") from None
+            raise LogError(f"cannot start ngspice: {error}") from None
     fit.read_log(log, [])
     if done.returncode != 0:
-        raise fit.LogError(f"{log}: ngspice exited with {done.returncode}")
+        raise LogError(f"{log}: ngspice exited with {done.returncode}")
     return log
 
 
@@ -157,7 +158,7 @@ def main():
         transistor = settle(work, "settle_transistor", [f".include {TOP}"])
         model = settle(work, "settle_model", [f".include {card}", f".include {WRAPPER}"])
         error = fit.settle_error_pct(model["settle_ns"], transistor["settle_ns"])
-    except (fit.LogError, fit.FitError) as problem:
+    except (LogError, fit.FitError) as problem:
         fail(str(problem))
 
     figures = {

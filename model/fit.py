@@ -5,13 +5,12 @@
 in F."""
 
 import math
-import re
-from pathlib import Path
 
 import numpy
 
-from sizing.measure import MeasureError, read_table, slew_rate
-from sizing.retarget import FALLBACK, LogError, parse_figures
+from readers.log import FALLBACK, STRICT, read_figures
+from readers.table import read_columns as read_table_columns
+from sizing.measure import MeasureError, slew_rate
 
 # band of the pole fit, as fractions of the unity-gain frequency
 BAND_LOW = 1 / 30
@@ -37,10 +36,6 @@ class FitError(ValueError):
 # ngspice logs
 # ----------------------------------------------------------------------------
 
-FAILURE = re.compile(r"\berror\b|\bfailed\b|\baborted\b|timestep too small|"
-                     r"no such command|unable to open|undefined", re.IGNORECASE)
-
-
 def read_log(path, names):
     """Named figures of an ngspice log.
 
@@ -49,11 +44,7 @@ def read_log(path, names):
     empty log, on any other error or failure line, and on a figure that is
     absent, unparsable or not finite.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise LogError(f"{path}: log missing")
-    return parse_figures(path.read_text(errors="replace"), names, source=str(path),
-                         failure=FAILURE, benign=FALLBACK, repeats=True)
+    return read_figures(path, names, failure=STRICT, benign=FALLBACK, repeats=True)
 
 
 def read_columns(path, names):
@@ -63,14 +54,7 @@ def read_columns(path, names):
     "scale". Raises LogError as read_table does, with fewer than ten rows,
     and when the scale does not increase.
     """
-    _, table = read_table(path, names, scale=True)
-    if len(table) < 10:
-        raise LogError(f"{path}: {len(table)} data rows")
-    if numpy.any(numpy.diff(table[:, 0]) <= 0.0):
-        raise LogError(f"{path}: scale does not increase")
-    columns = {name: table[:, index + 1] for index, name in enumerate(names)}
-    columns["scale"] = table[:, 0]
-    return columns
+    return read_table_columns(path, names, scale=True, least=10)
 
 
 # ----------------------------------------------------------------------------

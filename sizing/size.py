@@ -16,9 +16,12 @@ from pathlib import Path
 
 import numpy
 
+from readers.cards import CardError, read_sizes, spice_number
+from readers.log import LogError, parse_figures
+from readers.table import read_columns
 from sizing import miller
-from sizing.measure import efficiency, read_columns, slew_rate
-from sizing.retarget import LogError, parse_figures, retarget
+from sizing.measure import efficiency, slew_rate
+from sizing.retarget import retarget
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -119,37 +122,8 @@ FIXED = {
     "w_bnc":   "0.7u",   # NMOS cascode bias replica
 }
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
-CARD = re.compile(r"(\w+)\s*=\s*(\S+)")
-
-
 class SizingError(RuntimeError):
     pass
-
-
-def spice_number(text):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise SizingError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
-
-
-def read_sizes(path):
-    """The .param cards of a sizes file, name to text, in file order."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: sizes file missing")
-    cards = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.lower().startswith(".param"):
-            continue
-        for name, value in CARD.findall(line[len(".param"):]):
-            if name in cards:
-                raise SizingError(f"{path}:{number}: {name} given twice")
-            spice_number(value)
-            cards[name] = value
-    return cards
 
 
 def check_template(cards, source):
@@ -506,6 +480,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, SizingError, LogError, ValueError) as error:
+    except (SimulationError, SizingError, CardError, LogError, ValueError) as error:
         print(f"size.py: {error}", file=sys.stderr)
         sys.exit(2)

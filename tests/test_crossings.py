@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing.retarget import LogError
+from readers.log import LogError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"

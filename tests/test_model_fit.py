@@ -9,6 +9,7 @@ import numpy
 import pytest
 
 from model import agree, fit
+from readers.log import LogError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -149,37 +150,37 @@ def test_operating_point_fallback_notes_are_not_failures():
 
 
 def test_missing_log_fails():
-    with pytest.raises(fit.LogError, match="missing"):
+    with pytest.raises(LogError, match="missing"):
         fit.read_log(CASES / "model_absent.log", ["settle_ns"])
 
 
 def test_garbled_log_fails():
-    with pytest.raises(fit.LogError, match="not a number"):
+    with pytest.raises(LogError, match="not a number"):
         fit.read_log(CASES / "model_settle_garbled.log", ["settle_ns"])
 
 
 def test_log_with_error_fails():
-    with pytest.raises(fit.LogError, match="ngspice reports"):
+    with pytest.raises(LogError, match="ngspice reports"):
         fit.read_log(CASES / "model_settle_error.log", ["settle_ns"])
 
 
 def test_truncated_log_fails():
-    with pytest.raises(fit.LogError, match="figures missing"):
+    with pytest.raises(LogError, match="figures missing"):
         fit.read_log(CASES / "model_settle_truncated.log", ["settle_ns"])
 
 
 def test_missing_waveform_fails():
-    with pytest.raises(fit.LogError, match="missing"):
+    with pytest.raises(LogError, match="missing"):
         fit.read_columns(CASES / "model_absent.dat", ["vod", "vid"])
 
 
 def test_garbled_waveform_fails():
-    with pytest.raises(fit.LogError, match="not a number"):
+    with pytest.raises(LogError, match="not a number"):
         fit.read_columns(CASES / "model_ac_garbled.dat", ["gain_re", "gain_im", "input_im"])
 
 
 def test_waveform_with_other_columns_fails():
-    with pytest.raises(fit.LogError, match="columns"):
+    with pytest.raises(LogError, match="columns"):
         fit.read_columns(CASES / "model_ac_header.dat", ["gain_re", "gain_im", "input_im"])
 
 

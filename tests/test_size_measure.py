@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from sizing.measure import MeasureError, efficiency, read_columns, slew_rate
-from sizing.retarget import LogError
+from readers.log import LogError
+from readers.table import read_columns
+from sizing.measure import MeasureError, efficiency, slew_rate
 
 CASES = Path(__file__).resolve().parent / "cases"
 COLUMNS = ["time", "vod"]

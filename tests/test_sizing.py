@@ -12,8 +12,8 @@ import numpy
 import pytest
 
 from sizing import miller
-from sizing.retarget import (LogError, _next_target, exponents, interpolate,
-                             parse_figures, read_figures, retarget, worst)
+from readers.log import LogError, parse_figures, read_figures
+from sizing.retarget import _next_target, exponents, interpolate, retarget, worst
 
 CASES = Path(__file__).resolve().parent / "cases"
 FIGURES = ["ugb_mhz", "slew_vus", "pm_deg"]
