@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import fit  # noqa: E402
 from readers.log import LogError  # noqa: E402
+from sizing.roots import bisect  # noqa: E402
 
 TOP = ROOT / "spice" / "pigota.spice"
 BLOCK = ROOT / "model" / "block.inc"
@@ -120,18 +121,11 @@ def model_card(fast, slow):
 
 
 def model_unity(parameters):
-    """Unity-gain frequency of the fitted two-pole response, by bisection."""
-    def magnitude(frequency):
-        return abs(complex(fit.two_pole(frequency, parameters["gain"], parameters["fp1"], parameters["fp2"])))
+    """Unity-gain frequency of the fitted two-pole response."""
+    def loss(frequency):
+        return -abs(complex(fit.two_pole(frequency, parameters["gain"], parameters["fp1"], parameters["fp2"])))
 
-    low, high = parameters["fp1"], 100.0 * parameters["fp2"]
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if magnitude(middle) > 1.0:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+    return bisect(loss, -1.0, parameters["fp1"], 100.0 * parameters["fp2"], steps=200, geometric=True)
 
 
 # ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ import numpy
 from readers.log import FALLBACK, STRICT, read_figures
 from readers.table import read_columns as read_table_columns
 from sizing.measure import MeasureError, slew_rate
+from sizing.roots import bisect
 
 # band of the pole fit, as fractions of the unity-gain frequency
 BAND_LOW = 1 / 30
@@ -199,17 +200,12 @@ def slew_parameter(slope, vid, gain, fp1):
     if drive <= slope:
         raise FitError(f"the model's small-signal drive {drive:.4g} V/s cannot reach the slope {slope:.4g} V/s")
 
-    # slew tanh(drive/slew) rises with slew towards drive, so bisect
-    low, high = slope, slope * 1e3
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        if middle * math.tanh(drive / middle) < slope:
-            low = middle
-        else:
-            high = middle
-    if high >= slope * 1e3 * (1 - 1e-9):
-        raise FitError(f"no slew rate up to {slope * 1e3:.4g} V/s gives the slope {slope:.4g} V/s")
-    return 0.5 * (low + high)
+    # slew tanh(drive/slew) rises with slew towards drive
+    highest = slope * 1e3
+    slew = bisect(lambda rate: rate * math.tanh(drive / rate), slope, slope, highest, steps=200)
+    if slew >= highest * (1 - 1e-9):
+        raise FitError(f"no slew rate up to {highest:.4g} V/s gives the slope {slope:.4g} V/s")
+    return slew
 
 
 # ----------------------------------------------------------------------------

@@ -22,6 +22,7 @@ from readers.table import read_columns
 from sizing import miller
 from sizing.measure import efficiency, slew_rate
 from sizing.retarget import retarget
+from sizing.roots import bisect
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -183,17 +184,8 @@ def zero_ratio(phase, cc, load=LOAD, c1=NODE_X, low=1.0, high=1000.0):
     The margin rises with m, so the root is bracketed and bisected. A
     margin out of reach inside [low, high] returns the nearer end.
     """
-    if miller.phase_margin(cc, low, load, c1) >= phase:
-        return low
-    if miller.phase_margin(cc, high, load, c1) <= phase:
-        return high
-    for _ in range(100):
-        middle = math.sqrt(low * high)
-        if miller.phase_margin(cc, middle, load, c1) < phase:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+    return bisect(lambda ratio: miller.phase_margin(cc, ratio, load, c1), phase, low, high,
+                  geometric=True)
 
 
 def fingers(transconductance, current, table, bounds):
@@ -212,14 +204,7 @@ def fingers(transconductance, current, table, bounds):
         return low, True
     if reached(high) <= transconductance:
         return high, True
-    lower, upper = float(low), float(high)
-    for _ in range(60):
-        middle = 0.5 * (lower + upper)
-        if reached(middle) < transconductance:
-            lower = middle
-        else:
-            upper = middle
-    return int(round(0.5 * (lower + upper))), False
+    return int(round(bisect(reached, transconductance, float(low), float(high), steps=60))), False
 
 
 def _interpolate_log(value, points, values):
