@@ -1,6 +1,8 @@
 * pigota fast-mode settling in the gain-of-2 stage
 .include settle.inc
 
+.param fast=1 tstep=650n
+
 .control
 save v(outp) v(outn)
 tran 0.1n 900n 0 0.2n

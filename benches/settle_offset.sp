@@ -1,6 +1,8 @@
 * pigota fast-mode settling with an input offset of either sign
 .include settle.inc
 
+.param fast=1 tstep=650n
+
 .control
 save v(outp) v(outn)
 * +3 and -3 sigma of input offset (5.6 mV, from the offset bench's 1.87 mV

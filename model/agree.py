@@ -22,12 +22,19 @@ from sizing.roots import bisect  # noqa: E402
 TOP = ROOT / "spice" / "pigota.spice"
 BLOCK = ROOT / "model" / "block.inc"
 WRAPPER = ROOT / "model" / "pigota_model.spice"
-SETTLE = ROOT / "benches" / "settle_fast.sp"
+SETTLE = {"fast": ROOT / "benches" / "settle_fast.sp",
+          "slow": ROOT / "benches" / "settle_slow.sp"}
 
 INCLUDE = re.compile(r"^\.include\s+[\"']?([^\"'\s]+)[\"']?\s*$", re.IGNORECASE)
 END = re.compile(r"^\.end\s*$", re.IGNORECASE)
 
 MODES = {"fast": 1, "slow": 0}
+PARAMETERS = ("gain", "fp1", "fp2", "slew", "cin")
+
+# mode input from slow to fast and back, as a fraction of VDD
+SWEEP = [step / 10 for step in range(11)] + [step / 10 for step in range(9, -1, -1)]
+SWEPT = ("gain", "fp1", "fp2", "slew")
+SWEEP_TOLERANCE = 0.01   # relative, fit noise of a step and of the ends
 
 
 def fail(message):
@@ -94,10 +101,11 @@ def simulate(folder, title, body):
 # Block runs and fit
 # ----------------------------------------------------------------------------
 
-def fit_mode(work, mode):
-    folder = work / f"block_{mode}"
-    body = f".param fast={MODES[mode]}\n" + expand(BLOCK, [f".include {TOP}"])
-    simulate(folder, f"pigota block runs, {mode} mode", body)
+def block_runs(folder, mode, dut, title):
+    """Open-loop AC and step of one mode (1 fast, 0 slow, or between for the
+    model), fitted to the model's parameters."""
+    body = f".param fast={mode}\n" + expand(BLOCK, dut)
+    simulate(folder, title, body)
 
     ac = fit.read_columns(folder / "block_ac.dat", ["gain_re", "gain_im", "input_im"])
     parameters = fit.fit_ac(ac["scale"], ac["gain_re"] + 1j * ac["gain_im"], ac["input_im"])
@@ -112,11 +120,25 @@ def fit_mode(work, mode):
     return parameters
 
 
+def fit_mode(work, mode):
+    return block_runs(work / f"block_{mode}", MODES[mode], [f".include {TOP}"],
+                      f"pigota block runs, {mode} mode")
+
+
 def model_card(fast, slow):
+    """The .model card of one corner's fit. A parameter that is missing or
+    not a positive finite number raises FitError naming it, because the
+    model would fall back to its built-in default without a word."""
     lines = [".model pigota_fit pigota"]
     for mode, parameters in (("fast", fast), ("slow", slow)):
-        for name in ("gain", "fp1", "fp2", "slew", "cin"):
-            lines.append(f"+ {name}_{mode}={parameters[name]:.6e}")
+        for name in PARAMETERS:
+            if name not in parameters:
+                raise fit.FitError(f"model card: {name}_{mode} is missing")
+            value = parameters[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value < 0 or (value == 0 and name != "cin"):
+                raise fit.FitError(f"model card: {name}_{mode} = {value!r} is not a valid number")
+            lines.append(f"+ {name}_{mode}={value:.6e}")
     return "\n".join(lines) + "\n"
 
 
@@ -132,9 +154,46 @@ def model_unity(parameters):
 # Settling of the gain-of-2 stage
 # ----------------------------------------------------------------------------
 
-def settle(work, name, dut):
-    log = simulate(work / name, f"pigota fast-mode settling, {name}", expand(SETTLE, dut, top=True))
+def settle(work, name, mode, dut):
+    log = simulate(work / name, f"pigota {mode}-mode settling, {name}", expand(SETTLE[mode], dut, top=True))
     return fit.read_log(log, ["settle_ns", "vod_final"])
+
+
+# ----------------------------------------------------------------------------
+# Mode sweep of the model
+# ----------------------------------------------------------------------------
+
+def sweep_misses(points, fast, slow):
+    """Steps of the mode sweep at which a fitted parameter leaves the span
+    between the slow and fast fits or turns back against the sweep's
+    direction, each beyond SWEEP_TOLERANCE. points holds (mode, parameters)
+    in sweep order."""
+    misses = []
+    for name in SWEPT:
+        low, high = sorted((slow[name], fast[name]))
+        rising = fast[name] >= slow[name]
+        for index, (mode, parameters) in enumerate(points):
+            value = parameters[name]
+            if value < low * (1 - SWEEP_TOLERANCE) or value > high * (1 + SWEEP_TOLERANCE):
+                misses.append(f"{name} at mode {mode:g}: {value:.4g} outside {low:.4g} to {high:.4g}")
+            if index == 0:
+                continue
+            previous_mode, previous = points[index - 1]
+            step = (value - previous[name]) * (1 if rising else -1) * (1 if mode >= previous_mode else -1)
+            if step < -SWEEP_TOLERANCE * abs(previous[name]):
+                misses.append(f"{name} from mode {previous_mode:g} to {mode:g}: "
+                              f"{previous[name]:.4g} to {value:.4g}")
+    return misses
+
+
+def mode_sweep(work, card):
+    dut = [f".include {card}", f".include {WRAPPER}"]
+    points = []
+    for index, mode in enumerate(SWEEP):
+        parameters = block_runs(work / "sweep" / f"step_{index:02d}", mode, dut,
+                                f"pigota model block runs, mode {mode:g}")
+        points.append((mode, parameters))
+    return points
 
 
 def main():
@@ -149,11 +208,20 @@ def main():
         card = work / "pigota_fit.spice"
         card.write_text(model_card(fast, slow))
 
-        transistor = settle(work, "settle_transistor", [f".include {TOP}"])
-        model = settle(work, "settle_model", [f".include {card}", f".include {WRAPPER}"])
+        model_dut = [f".include {card}", f".include {WRAPPER}"]
+        transistor = settle(work, "settle_transistor", "fast", [f".include {TOP}"])
+        model = settle(work, "settle_model", "fast", model_dut)
         error = fit.settle_error_pct(model["settle_ns"], transistor["settle_ns"])
+        transistor_slow = settle(work, "settle_slow_transistor", "slow", [f".include {TOP}"])
+        model_slow = settle(work, "settle_slow_model", "slow", model_dut)
+        error_slow = fit.settle_error_pct(model_slow["settle_ns"], transistor_slow["settle_ns"])
+
+        points = mode_sweep(work, card)
+        misses = sweep_misses(points, fast, slow)
     except (LogError, fit.FitError) as problem:
         fail(str(problem))
+    for miss in misses:
+        print(f"agree: mode sweep: {miss}", file=sys.stderr)
 
     figures = {
         "settle_err_pct":       error,
@@ -161,6 +229,11 @@ def main():
         "model_settle_ns":      model["settle_ns"],
         "transistor_vod_final": transistor["vod_final"],
         "model_vod_final":      model["vod_final"],
+        "slow_settle_err_pct":        error_slow,
+        "transistor_slow_settle_ns":  transistor_slow["settle_ns"],
+        "model_slow_settle_ns":       model_slow["settle_ns"],
+        "sweep_steps":                len(points),
+        "sweep_misses":               len(misses),
     }
     for mode, parameters in (("fast", fast), ("slow", slow)):
         prefix = "fit_" if mode == "fast" else "fit_slow_"

@@ -188,9 +188,10 @@ def test_waveform_with_other_columns_fails():
 # Decks and model card
 # ----------------------------------------------------------------------------
 
-def test_model_stands_where_the_ip_stands():
+@pytest.mark.parametrize("mode", ["fast", "slow"])
+def test_model_stands_where_the_ip_stands(mode):
     dut = ["* model in place"]
-    text = agree.expand(agree.SETTLE, dut, top=True)
+    text = agree.expand(agree.SETTLE[mode], dut, top=True)
     assert "* model in place" in text
     assert "pigota.spice" not in text
     assert re.search(r"(?m)^XDUT .* pigota\s*$", text)
@@ -204,3 +205,59 @@ def test_model_card_names_are_parameters_of_the_model():
     named = set(re.findall(r"^\+ (\w+)=", card, re.M))
     assert len(named) == 10
     assert named <= declared
+
+
+@pytest.mark.parametrize("name", ["gain", "fp1", "fp2", "slew", "cin"])
+def test_model_card_without_a_parameter_fails(name):
+    values = {"gain": 4000.0, "fp1": 3e4, "fp2": 3e8, "slew": 1e8, "cin": 5e-14}
+    del values[name]
+    with pytest.raises(fit.FitError, match=f"{name}_slow is missing"):
+        agree.model_card(dict(values, **{name: 1.0}), values)
+
+
+@pytest.mark.parametrize("value", ["12", "abc", None, float("nan"), float("inf"), -1.0, True])
+def test_model_card_with_a_value_that_is_no_number_fails(value):
+    values = {"gain": 4000.0, "fp1": 3e4, "fp2": 3e8, "slew": 1e8, "cin": 5e-14}
+    with pytest.raises(fit.FitError, match="fp2_fast = .* is not a valid number"):
+        agree.model_card(dict(values, fp2=value), values)
+
+
+# ----------------------------------------------------------------------------
+# Mode sweep
+# ----------------------------------------------------------------------------
+
+SLOW = {"gain": 5800.0, "fp1": 2.5e3, "fp2": 5.8e7, "slew": 9.5e6}
+FAST = {"gain": 4300.0, "fp1": 3.2e4, "fp2": 3.4e8, "slew": 1.2e8}
+
+
+def blended(share):
+    return {name: SLOW[name] * (FAST[name] / SLOW[name]) ** share for name in SLOW}
+
+
+def sweep(shares):
+    return [(share, blended(share)) for share in shares]
+
+
+def test_geometric_blend_up_and_back_is_monotonic():
+    assert agree.sweep_misses(sweep(agree.SWEEP), FAST, SLOW) == []
+
+
+def test_turn_back_is_caught_in_both_directions():
+    points = sweep(agree.SWEEP)
+    up = points[4][1]
+    # the gain falls from slow to fast, so a step back up is a miss
+    points[4] = (points[4][0], dict(up, gain=points[2][1]["gain"]))
+    misses = agree.sweep_misses(points, FAST, SLOW)
+    assert any(miss.startswith("gain from mode 0.3 to 0.4") for miss in misses)
+
+    points = sweep(agree.SWEEP)
+    points[15] = (points[15][0], dict(points[15][1], slew=points[13][1]["slew"]))
+    misses = agree.sweep_misses(points, FAST, SLOW)
+    assert any(miss.startswith("slew from mode 0.6 to 0.5") for miss in misses)
+
+
+def test_value_beyond_the_fitted_sets_is_caught():
+    points = sweep(agree.SWEEP)
+    points[10] = (points[10][0], dict(points[10][1], fp2=2 * FAST["fp2"]))
+    misses = agree.sweep_misses(points, FAST, SLOW)
+    assert any(miss.startswith("fp2 at mode 1:") for miss in misses)
