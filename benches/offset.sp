@@ -1,4 +1,7 @@
 * pigota input offset in unity feedback
+* ----------------------------------------------------------------------------
+* offset.sp  Input offset in unity feedback
+* ----------------------------------------------------------------------------
 .include ../spice/pigota.spice
 
 .param fast=1

@@ -1,4 +1,7 @@
 * pigota supply power in each mode
+* ----------------------------------------------------------------------------
+* power.sp  Supply power in each mode
+* ----------------------------------------------------------------------------
 .include stage.inc
 
 .param trel=100n tslow=1.2u edge=0.5n

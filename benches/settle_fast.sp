@@ -1,4 +1,7 @@
 * pigota fast-mode settling in the gain-of-2 stage
+* ----------------------------------------------------------------------------
+* settle_fast.sp  Fast-mode settling of the gain-of-2 stage
+* ----------------------------------------------------------------------------
 .include settle.inc
 
 .param fast=1 tstep=650n

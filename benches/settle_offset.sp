@@ -1,4 +1,7 @@
 * pigota fast-mode settling with an input offset of either sign
+* ----------------------------------------------------------------------------
+* settle_offset.sp  Fast-mode settling with stored input offset
+* ----------------------------------------------------------------------------
 .include settle.inc
 
 .param fast=1 tstep=650n

@@ -1,4 +1,7 @@
 * pigota slow-mode settling in the gain-of-2 stage
+* ----------------------------------------------------------------------------
+* settle_slow.sp  Slow-mode settling of the gain-of-2 stage
+* ----------------------------------------------------------------------------
 .include settle.inc
 
 .param fast=0 tstep=1.15u

@@ -1,4 +1,7 @@
 * pigota start-up from a 1 us supply ramp in the gain-of-2 stage
+* ----------------------------------------------------------------------------
+* startup.sp  Start-up from a 1 us supply ramp
+* ----------------------------------------------------------------------------
 .include stage.inc
 
 .param fast=1 tramp=1u trel=1.1u edge=0.5n

@@ -1,4 +1,7 @@
 * pigota error-amplifier diode current with CMI swept across VOCM
+* ----------------------------------------------------------------------------
+* design_cmi.sp  Error-amplifier diode current against CMI
+* ----------------------------------------------------------------------------
 .include ../../spice/pigota.spice
 .param fast=1
 

@@ -1,4 +1,7 @@
 * pigota small-signal parameters and node-X capacitance, both modes
+* ----------------------------------------------------------------------------
+* design_op.sp  Small-signal parameters and node-X capacitance
+* ----------------------------------------------------------------------------
 .include ../ac_open.inc
 .param fast=1
 
