@@ -33,8 +33,8 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 # ---- sizes ------------------------------------------------------------------
 SIZES = ["wf_pair", "l_pair", "ng_pair", "wf_ncas", "l_ncas", "ng_ncas", "wf_load",
-         "l_load", "wf_pcas", "l_pcas", "ng_pcas", "wf_tail", "l_tail", "wf_m6",
-         "l_m6", "ng_m6", "wf_m7", "l_m7", "w_ccf", "w_cce", "l_rz", "w_bnc"]
+         "l_load", "wf_pcas", "l_pcas", "ng_pcas", "wf_tail", "l_tail", "ng_tail", "wf_m6",
+         "l_m6", "ng_m6", "wf_m7", "l_m7", "ng_m7", "w_ccf", "w_cce", "l_rz", "w_bnc"]
 GRID = 0.005    # um
 
 
@@ -68,6 +68,13 @@ def check_sizes(sizes, path):
         finger = name.startswith("wf_") or name == "w_bnc"
         if finger and value < 0.3 and abs(value / 0.01 - round(value / 0.01)) > 1e-6:
             raise SystemExit(f"sizes: {name} = {value:g} um, a finger under 0.3 um must be a multiple of 10 nm")
+
+    # the tail row pairs M5's fingers on shared drain strips, and both rows
+    # only fit the space they have today
+    if sizes["ng_tail"] % 2 or not 6 <= sizes["ng_tail"] <= 14:
+        raise SystemExit(f"sizes: ng_tail = {sizes['ng_tail']:g}, the tail row draws an even 6 to 14")
+    if not 2 <= sizes["ng_m7"] <= 24:
+        raise SystemExit(f"sizes: ng_m7 = {sizes['ng_m7']:g}, the M7 rows draw 2 to 24")
 
 
 # ---- drawing helpers --------------------------------------------------------
@@ -385,8 +392,10 @@ def draw_side(d, s, y):
     d.strip(sx, 0, y["ptap"] + 0.3)
 
     # M7 in two rows around the middle tap row, drains to OUTP
-    m7a = d.mos("nmos", 12 * s["wf_m7"], s["l_m7"], 12, AMP_EDGE_X, y["m7a"])
-    m7b = d.mos("nmos", 11 * s["wf_m7"], s["l_m7"], 11, AMP_EDGE_X, y["m7b"])
+    below = (int(s["ng_m7"]) + 1) // 2
+    above = int(s["ng_m7"]) - below
+    m7a = d.mos("nmos", below * s["wf_m7"], s["l_m7"], below, AMP_EDGE_X, y["m7a"])
+    m7b = d.mos("nmos", above * s["wf_m7"], s["l_m7"], above, AMP_EDGE_X, y["m7b"])
     bar7a = d.gate_strap(m7a, top=False)
     bar7b = d.gate_strap(m7b, top=True)
     for i in range(0, len(m7a["strips"]), 2):
@@ -460,12 +469,19 @@ def draw_amp(layout, sizes, labels=True):
         d.pcell("ntap1", {"w": "1.000u", "l": "1.000u"}, x, y["vdd"] + 0.1)
 
     # ---- tail row: M5 with the IB1 diodes --------------------------------
+    # Every drain strip serves two fingers. NB1 and NB2 keep their strips
+    # either side of the axis, because their risers pass between the pair's
+    # TAIL risers; M5 fills out the row on both sides.
     lt = s["l_tail"]
-    tail = d.mos("nmos", 20 * s["wf_tail"], lt, 20, A - span(20, lt) / 2, y["tail"])
+    m5_strips = int(s["ng_tail"]) // 2
+    left = (m5_strips + 2) // 2
+    roles = ["M5"] * (left - 2) + ["DT", "M5", "NB1", "NB2"] + ["M5"] * (m5_strips + 1 - left)
+    count = 2 * len(roles)
+    tail_x0 = A - pitch(lt) - 0.15 - (2 * left + 1) * pitch(lt)
+    tail = d.mos("nmos", count * s["wf_tail"], lt, count, tail_x0, y["tail"])
     gate_t = d.gate_strap(tail, top=True)
-    for i in range(0, 21, 2):
+    for i in range(0, count + 1, 2):
         d.strip(tail, i, AMP_RAIL - 0.1)
-    roles = ["M5", "M5", "DT", "M5", "NB1", "NB2", "M5", "M5", "M5", "M5"]
     mid_t = (tail["y0"] + tail["y1"]) / 2
     tail_x = []
     for j, role in enumerate(roles):

@@ -5,8 +5,8 @@
 Synthesizer for CMOS Operational Amplifiers", section 4.
 
 Capacitances are in farad, angular frequencies in rad/s, slew rates in V/s
-and phase margins in degrees. The RHP zero sits at m * omega0, so the phase
-margin depends on Cc, m, CL and C1 only.
+and phase margins in degrees. Without a nulling resistor the RHP zero sits
+at m * omega0, so the phase margin depends on Cc, m, CL and C1 only.
 """
 
 import math
@@ -43,6 +43,26 @@ def phase_margin(cc, m, load, c1):
     pole = second_pole(gm6, cc, load, c1)
     zero = gm6 / cc
     return 90.0 - math.degrees(math.atan(omega0 / pole) + math.atan(omega0 / zero))
+
+
+# ----------------------------------------------------------------------------
+# Nulling resistor
+# ----------------------------------------------------------------------------
+
+def nulled_phase_margin(cc, m, load, c1, nulling):
+    """Margin with a nulling resistor Rz = nulling / gm6 in series with Cc.
+
+    The zero 1 / (Cc (1/gm6 - Rz)) moves from m omega0 in the right half
+    plane (nulling 0) to infinity (1) and into the left half plane above,
+    and the pole 1 / (Rz C1) that the resistor brings takes some phase back.
+    """
+    omega0 = 1.0
+    gm6 = output_transconductance(m, omega0, cc)
+    pole = second_pole(gm6, cc, load, c1)
+    zero = (1.0 - nulling) * cc / gm6
+    lag = nulling * c1 / gm6
+    return 90.0 - math.degrees(math.atan(omega0 / pole) + math.atan(omega0 * zero)
+                               + math.atan(omega0 * lag))
 
 
 # ----------------------------------------------------------------------------

@@ -12,9 +12,9 @@ from dataclasses import dataclass, field
 
 import numpy
 
-CONDITION_LIMIT = 1e8        # column-scaled matrix, above this the fit is singular
+CONDITION_LIMIT = 1e3        # column-scaled matrix, above this the fit is singular
 REPEAT_TOLERANCE = 1e-6      # relative, per component
-RANDOM_RANGE = (0.8, 1.5)    # times spec
+RANDOM_RANGE = (0.8, 1.25)   # times spec
 
 
 # ----------------------------------------------------------------------------
@@ -80,6 +80,11 @@ def interpolate(normalized_performance, normalized_target, aim=1.0):
 # Retargeting loop
 # ----------------------------------------------------------------------------
 
+# A figure must land between its target and BAND above it. One further above
+# is a miss as well, because the margin it carries is paid for in power.
+BAND = 0.10
+
+
 @dataclass
 class Outcome:
     converged: bool
@@ -90,22 +95,39 @@ class Outcome:
     history: list = field(default_factory=list)
 
 
-def meets(performance, spec):
-    return all(performance[name] >= spec[name] for name in spec)
+def misses(performance, spec, band=BAND):
+    """Figures outside [spec, spec (1 + band)], each as "low NAME" or
+    "high NAME"."""
+    result = []
+    for name, value in spec.items():
+        if performance[name] < value:
+            result.append(f"low {name}")
+        elif performance[name] > value * (1.0 + band):
+            result.append(f"high {name}")
+    return result
 
 
-def lowest_ratio(performance, spec):
-    return min(performance[name] / spec[name] for name in spec)
+def distance(performance, spec, band=BAND):
+    """Largest relative step from any figure into its band; 0 inside it."""
+    steps = [0.0]
+    for name, value in spec.items():
+        ratio = performance[name] / value
+        steps.append(max(1.0 - ratio, ratio - (1.0 + band), 0.0))
+    return max(steps)
 
 
-def retarget(spec, size, evaluate, seed, max_iterations, history_path, margin=0.01):
-    """Run the Fig. 5 loop until every figure reaches its minimum in spec.
+def retarget(spec, size, evaluate, seed, max_iterations, history_path, band=BAND, checks=None):
+    """Run the Fig. 5 loop until every figure lies in its band above spec.
 
-    Eq. 14 is evaluated at 1 + margin rather than 1. A fit aimed exactly at
-    spec lands just short about half the time and then can only repeat.
-    Past points are dropped oldest first while the fit is singular. A target
-    that repeats an earlier one or has a component <= 0 is replaced by a
-    random one, uniform in RANDOM_RANGE times spec per component.
+    Eq. 14 is evaluated at the middle of the band, 1 + band / 2, rather than
+    at 1, so that a fit that lands a little off still lands inside. Past
+    points are dropped oldest first while the fit is singular. A target that
+    repeats an earlier one or has a component <= 0 is replaced by a random
+    one, uniform in RANDOM_RANGE times spec per component.
+
+    evaluate may return figures beyond those of spec; they go into the
+    history. checks(performance), when given, lists the floors a point
+    misses besides its band, and such a point does not stop the loop.
     """
     names = list(spec)
     reference = numpy.array([float(spec[name]) for name in names])
@@ -118,12 +140,9 @@ def retarget(spec, size, evaluate, seed, max_iterations, history_path, margin=0.
     targets, performances, tried = [], [], []
     history, best = [], None
     target, flag = reference.copy(), "start"
+    writer, columns = None, None
 
     with open(history_path, "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["iteration"] + [f"target_{n}" for n in names]
-                        + [f"performance_{n}" for n in names] + ["sizes", "flag"])
-
         for iteration in range(1, max_iterations + 1):
 
             # size and simulate
@@ -133,32 +152,44 @@ def retarget(spec, size, evaluate, seed, max_iterations, history_path, margin=0.
             measured = numpy.array([float(performance[name]) for name in names])
             if not numpy.all(numpy.isfinite(measured)):
                 raise ValueError(f"iteration {iteration}: non-finite performance {performance}")
+            verdict = misses(performance, spec, band) + (checks(performance) if checks else [])
 
             # record
+            if writer is None:
+                others = [name for name in performance if name not in spec]
+                keys = list(sizes) if isinstance(sizes, dict) else []
+                columns = (others, keys)
+                writer = csv.writer(stream)
+                writer.writerow(["iteration"] + [f"target_{n}" for n in names]
+                                + [f"performance_{n}" for n in names] + others
+                                + (keys or ["sizes"]) + ["flag", "verdict"])
+            others, keys = columns
             row = {"iteration": iteration, "target": target_dict,
                    "performance": dict(zip(names, measured.tolist())),
-                   "sizes": sizes, "flag": flag}
+                   "figures": dict(performance), "sizes": sizes, "flag": flag,
+                   "verdict": verdict}
             history.append(row)
             writer.writerow([iteration] + target.tolist() + measured.tolist()
-                            + [summary(sizes), flag])
+                            + [_format(performance[name]) for name in others]
+                            + ([_format(sizes.get(key, "")) for key in keys] or [summary(sizes)])
+                            + [flag, " ".join(verdict) or "in band"])
             stream.flush()
 
-            if best is None or lowest_ratio(row["performance"], spec) > lowest_ratio(
-                    best["performance"], spec):
-                best = row
-            if meets(row["performance"], spec):
-                return Outcome(True, iteration, best["target"], best["performance"],
-                               best["sizes"], history)
+            score = (bool(verdict), distance(row["performance"], spec, band))
+            if best is None or score < best[0]:
+                best = (score, row)
+            if not verdict:
+                return Outcome(True, iteration, target_dict, row["performance"], sizes, history)
 
             # next target
             tried.append(target)
             targets.append(target / reference)
             performances.append(measured / reference)
             target, flag = _next_target(targets, performances, tried, reference,
-                                         generator, 1.0 + margin)
+                                         generator, 1.0 + band / 2.0)
 
-    return Outcome(False, max_iterations, best["target"], best["performance"],
-                   best["sizes"], history)
+    row = best[1]
+    return Outcome(False, max_iterations, row["target"], row["performance"], row["sizes"], history)
 
 
 def _next_target(targets, performances, tried, reference, generator, aim):

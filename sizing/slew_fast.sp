@@ -43,7 +43,7 @@ XRSTN  AN    VSS   VOCM  VSS  sg13_lv_nmos w=1u l=0.13u ng=1
 
 .control
 save v(outp) v(outn)
-tran 0.05n 50n 0 0.1n
+tran 0.05n 80n 0 0.1n
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

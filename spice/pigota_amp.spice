@@ -4,9 +4,9 @@
 .subckt pigota_amp VDD VSS INP INN XP XN OUTP OUTN VCMFB ST IB1 IB2
 
 * ---- stage-1 bias from IB1 (10 uA fast, 2 uA slow) -------------------------
-* tail is 7 IB1 units, every bias branch one unit
+* tail is ng_tail/2 IB1 units, every bias branch one unit
 XDT    IB1   IB1   VSS   VSS  sg13_lv_nmos w={2*wf_tail}  l={l_tail} ng=2
-XM5    TAIL  IB1   VSS   VSS  sg13_lv_nmos w={14*wf_tail} l={l_tail} ng=14
+XM5    TAIL  IB1   VSS   VSS  sg13_lv_nmos w={ng_tail*wf_tail} l={l_tail} ng={ng_tail}
 
 * load diode, 2 fingers
 XNB1   VBP   IB1   VSS   VSS  sg13_lv_nmos w={2*wf_tail}  l={l_tail} ng=2
@@ -42,12 +42,12 @@ XM3C   XP    VBPC  S3    VDD  sg13_lv_pmos w={ng_pcas*wf_pcas} l={l_pcas} ng={ng
 XM4C   XN    VBPC  S4    VDD  sg13_lv_pmos w={ng_pcas*wf_pcas} l={l_pcas} ng={ng_pcas}
 
 * ---- stage 2, IB2 (24 uA fast, 4 uA slow) -----------------------------------
-* each sink is 23 fingers against 2 in the diode
+* each sink is ng_m7 fingers against 2 in the diode
 XDS    IB2   IB2   VSS   VSS  sg13_lv_nmos w={2*wf_m7}  l={l_m7} ng=2
 XM6    OUTP  XP    VDD   VDD  sg13_lv_pmos w={ng_m6*wf_m6} l={l_m6} ng={ng_m6}
-XM7    OUTP  IB2   VSS   VSS  sg13_lv_nmos w={23*wf_m7} l={l_m7} ng=23
+XM7    OUTP  IB2   VSS   VSS  sg13_lv_nmos w={ng_m7*wf_m7} l={l_m7} ng={ng_m7}
 XM8    OUTN  XN    VDD   VDD  sg13_lv_pmos w={ng_m6*wf_m6} l={l_m6} ng={ng_m6}
-XM9    OUTN  IB2   VSS   VSS  sg13_lv_nmos w={23*wf_m7} l={l_m7} ng=23
+XM9    OUTN  IB2   VSS   VSS  sg13_lv_nmos w={ng_m7*wf_m7} l={l_m7} ng={ng_m7}
 
 * ---- start-up pull-downs, driven by the error amplifier's detector ---------
 XSXP   XP    ST    VSS   VSS  sg13_lv_nmos w=1u   l=0.5u ng=1

@@ -13,49 +13,59 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 # ----------------------------------------------------------------------------
-# Relations with the currents held
+# Relations
 # ----------------------------------------------------------------------------
 
-# Hand values at 90 MHz, 110 V/us, 60 deg with a 60 uA tail: Cc = 60u / 110M
-# = 0.54545 pF, gm1 = 2 pi 90M Cc = 308.4 uS. With CL = 2 pF and C1 = 0.15 pF,
-# w0/p2 = 4.95/m and the margin condition 0.57735 m^2 - 5.95 m - 2.8579 = 0
-# gives m = 10.766, so gm6 = 3.320 mS.
+# Hand values at 90 MHz, 110 V/us, 60 deg, C1 = 0.15 pF: Eq. 1 at m = 10
+# gives 0.58925 pF, the tail it asks (64.8 uA) is held at 14 fingers
+# (60 uA), and 60 uA / 110 V/us = 0.5455 pF stays under Eq. 1, which sets Cc.
+# gm1 = 2 pi 90 MHz 0.58925 pF = 333.2 uS. At 50 V/us the tail sets it:
+# 60 uA / 50 V/us = 1.2 pF.
 def test_relations_known_answer():
-    values = size.relations({"ugb_mhz": 90.0, "slew_vus": 110.0, "pm_deg": 60.0})
-    assert values["cc"] == pytest.approx(0.54545e-12, rel=1e-4)
-    assert values["gm1"] == pytest.approx(308.4e-6, rel=1e-3)
-    assert values["m"] == pytest.approx(10.766, rel=1e-3)
-    assert values["gm6"] == pytest.approx(3.320e-3, rel=1e-3)
+    values = size.relations({"ugb_mhz": 90.0, "slew_vus": 110.0, "pm_deg": 60.0}, 0.15e-12)
+    assert values["cc"] == pytest.approx(0.58925e-12, rel=1e-4)
+    assert values["tail"] == pytest.approx(60e-6)
+    assert values["gm1"] == pytest.approx(333.2e-6, rel=1e-3)
+    slow = size.relations({"ugb_mhz": 90.0, "slew_vus": 50.0, "pm_deg": 60.0}, 0.15e-12)
+    assert slow["cc"] == pytest.approx(1.2e-12)
 
 
 def test_relations_directions():
-    base = size.relations({"ugb_mhz": 90.0, "slew_vus": 110.0, "pm_deg": 60.0})
-    faster = size.relations({"ugb_mhz": 90.0, "slew_vus": 220.0, "pm_deg": 60.0})
-    steadier = size.relations({"ugb_mhz": 90.0, "slew_vus": 110.0, "pm_deg": 70.0})
-    assert faster["cc"] == pytest.approx(base["cc"] / 2.0)
+    base = size.relations({"ugb_mhz": 90.0, "slew_vus": 50.0, "pm_deg": 60.0}, 0.1e-12)
+    faster = size.relations({"ugb_mhz": 90.0, "slew_vus": 40.0, "pm_deg": 60.0}, 0.1e-12)
+    steadier = size.relations({"ugb_mhz": 90.0, "slew_vus": 50.0, "pm_deg": 70.0}, 0.1e-12)
+    assert faster["cc"] == pytest.approx(base["cc"] * 50.0 / 40.0)
     assert steadier["m"] > base["m"] and steadier["cc"] == base["cc"]
+    assert steadier["gm6"] > base["gm6"]
 
 
 @pytest.mark.parametrize("phase", [45.0, 60.0, 75.0])
 @pytest.mark.parametrize("cc", [0.3e-12, 0.55e-12, 1.0e-12])
 def test_zero_ratio_round_trip(phase, cc):
-    m = size.zero_ratio(phase, cc)
-    assert miller.phase_margin(cc, m, size.LOAD, size.NODE_X) == pytest.approx(phase, abs=1e-6)
+    m = size.zero_ratio(phase, cc, 0.1e-12)
+    assert miller.nulled_phase_margin(cc, m, size.LOAD, 0.1e-12, size.NULLING_NOMINAL) == \
+        pytest.approx(phase, abs=1e-6)
 
 
 def test_zero_ratio_out_of_reach_takes_bound():
-    assert size.zero_ratio(89.99, 0.5e-12, high=50.0) == 50.0
-    lowest = miller.phase_margin(0.5e-12, 1.0, size.LOAD, size.NODE_X)
-    assert size.zero_ratio(lowest - 1.0, 0.5e-12) == 1.0
+    assert size.zero_ratio(89.99, 0.5e-12, 0.1e-12, high=2.0) == 2.0
+    lowest = miller.nulled_phase_margin(0.5e-12, 0.2, size.LOAD, 0.1e-12, size.NULLING_NOMINAL)
+    assert size.zero_ratio(lowest - 1.0, 0.5e-12, 0.1e-12) == 0.2
 
 
-# Plan point at m = 12, CL = 2 pF, C1 = 0.15 pF: Cc = 0.48866 pF, so the
-# tail asks 110 V/us * Cc = 53.75 uA and stage 2 110 V/us * 2.48866 pF = 273.8 uA.
-def test_nominal_check_known_answer():
-    values = size.nominal_check({"ugb_mhz": 90.0, "slew_vus": 110.0, "pm_deg": 60.0})
-    assert values["cc"] == pytest.approx(0.48866e-12, rel=1e-3)
-    assert values["tail"] == pytest.approx(53.75e-6, rel=1e-3)
-    assert values["stage2"] == pytest.approx(273.8e-6, rel=1e-3)
+@pytest.mark.parametrize("phase", [55.0, 60.0, 65.0])
+def test_nulling_ratio_round_trip(phase):
+    ratio = size.nulling_ratio(phase, 0.8e-12, 3.0, 0.1e-12)
+    assert miller.nulled_phase_margin(0.8e-12, 3.0, size.LOAD, 0.1e-12, ratio) == \
+        pytest.approx(phase, abs=1e-6)
+
+
+# 14 fingers against a 2-finger diode of 10 uA, one unit back through the
+# replica: 60 uA. 12 fingers would give 50 uA, but the guard holds 14.
+def test_tail_fingers():
+    assert size.tail_current(14) == pytest.approx(60e-6)
+    assert size.tail_current(12) == pytest.approx(50e-6)
+    assert size.tail_fingers(20e-6) == 14 and size.tail_fingers(200e-6) == 14
 
 
 # ----------------------------------------------------------------------------
@@ -90,13 +100,15 @@ def test_fingers_outside_table_fails():
 
 
 def test_device_sizes_grid_and_bounds():
-    tables = {"pair": synthetic_table(), "m6": synthetic_table()}
-    sizes = size.device_sizes({"ugb_mhz": 90.0, "slew_vus": 110.0, "pm_deg": 60.0}, tables)
-    assert isinstance(sizes["ng_pair"], int) and isinstance(sizes["ng_m6"], int)
+    tables = {"m6": synthetic_table()}
+    sizes = size.device_sizes({"ugb_mhz": 65.0, "slew_vus": 50.0, "pm_deg": 60.0}, tables)
+    assert all(isinstance(sizes[name], int) for name in ("ng_tail", "ng_m6", "ng_m7"))
     assert sizes["w_ccf_um"] == round(sizes["w_ccf_um"], 1)
-    assert size.bank_capacitance(sizes["w_ccf_um"]) == pytest.approx(0.54545e-12, rel=0.02)
+    assert sizes["l_rz_um"] == round(sizes["l_rz_um"], 1)
+    assert size.bank_capacitance(sizes["w_ccf_um"]) == pytest.approx(1.2e-12, rel=0.02)
+    assert size.SINK_FINGERS[0] <= sizes["ng_m7"] <= size.SINK_FINGERS[1]
 
-    huge = size.device_sizes({"ugb_mhz": 90.0, "slew_vus": 1.0, "pm_deg": 60.0}, tables)
+    huge = size.device_sizes({"ugb_mhz": 65.0, "slew_vus": 1.0, "pm_deg": 60.0}, tables)
     assert huge["w_ccf_um"] == size.CC_SIDE[1] and "w_ccf" in huge["limited"]
 
 
@@ -108,6 +120,8 @@ def test_hand_file_fits_template():
     cards = card_reader.read_sizes(CASES / "sizes_hand.spice")
     assert cards["ng_pair"] == "6" and cards["w_ccf"] == "13u"
     size.check_template(cards, "sizes_hand.spice")
+    assert size.sizes_from_cards(cards) == {"ng_tail": 14, "w_ccf_um": 13.0, "ng_m6": 24,
+                                            "ng_m7": 12, "l_rz_um": 7.0}
 
 
 @pytest.mark.parametrize("name", ["sizes_changed.spice", "sizes_added.spice"])
@@ -123,10 +137,12 @@ def test_missing_file_is_refused(tmp_path):
 
 def test_written_file_round_trip(tmp_path):
     path = tmp_path / "pigota_sizes.spice"
-    path.write_text(size.sizes_text({"ng_pair": 3, "w_ccf_um": 10.7, "ng_m6": 18}))
+    sizes = {"ng_tail": 14, "w_ccf_um": 12.3, "ng_m6": 12, "ng_m7": 19, "l_rz_um": 2.3}
+    path.write_text(size.sizes_text(sizes))
     cards = card_reader.read_sizes(path)
     size.check_template(cards, str(path))
-    assert (cards["ng_pair"], cards["w_ccf"], cards["ng_m6"]) == ("3", "10.7u", "18")
+    assert (cards["w_ccf"], cards["ng_m7"], cards["l_rz"]) == ("12.3u", "19", "2.3u")
+    assert size.sizes_from_cards(cards) == sizes
     assert "generated by sizing/size.py" in path.read_text().splitlines()[1]
 
 
@@ -145,6 +161,21 @@ def test_spice_number_garbled(text):
 # ----------------------------------------------------------------------------
 # Runner
 # ----------------------------------------------------------------------------
+
+def test_corners_from_the_lock():
+    corners = size.read_corners()
+    assert (corners["slow_hot"]["process"], corners["slow_hot"]["vdd"]) == ("ss", 1.08)
+    assert (corners["fast_cold"]["cap"], corners["fast_cold"]["temp"]) == ("bcs", -20)
+    lines = size.header(Path("/kit"), corners["fast_cold"], [])
+    assert "/kit/cornerMOSlv.lib mos_ff" in lines[1] and lines[2].endswith("res_bcs")
+    assert ".temp -20" in lines and ".param vdd=1.32" in lines
+
+
+def test_missing_corners_fail(tmp_path):
+    (tmp_path / "limits.toml").write_text("kind = 'models'\n")
+    with pytest.raises(size.SimulationError):
+        size.read_corners(tmp_path / "limits.toml")
+
 
 def test_deck_header_follows_title(tmp_path):
     source = tmp_path / "bench.sp"

@@ -3,9 +3,12 @@
 # ----------------------------------------------------------------------------
 import csv
 import importlib.util
+import json
 import math
+import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -13,9 +16,10 @@ import pytest
 
 from sizing import miller
 from readers.log import LogError, parse_figures, read_figures
-from sizing.retarget import _next_target, exponents, interpolate, retarget, worst
+from sizing.retarget import BAND, _next_target, exponents, interpolate, retarget, worst
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 FIGURES = ["ugb_mhz", "slew_vus", "pm_deg"]
 
 
@@ -77,26 +81,83 @@ def compensation_misses(module):
     return misses
 
 
-def load_copy(folder):
-    spec = importlib.util.spec_from_file_location("miller_copy", folder / "sizing" / "miller.py")
+def load_copy(folder, name="miller"):
+    spec = importlib.util.spec_from_file_location(f"{name}_copy", folder / "sizing" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def patched_copy(tmp_path, patch):
+    shutil.copytree(ROOT / "sizing", tmp_path / "sizing")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / patch)], cwd=tmp_path, check=True)
+    return tmp_path
 
 
 def test_relations_pass_known_answers():
     assert compensation_misses(miller) == []
 
 
+# Sizes from a sizing package, taken in a fresh interpreter so that the
+# package's own "from sizing import miller" finds the copy under test. M6
+# runs at gm/Id = 10 at any density, so it stays at its 12-finger floor.
+SIZES_SCRIPT = """
+import json, numpy
+from sizing import size
+table = numpy.logspace(-7, -3, 401)
+tables = {"m6": (table, numpy.full(401, 10.0))}
+targets = [{"ugb_mhz": 40.0, "slew_vus": 120.0, "pm_deg": 75.0},
+           {"ugb_mhz": 40.0, "slew_vus": 120.0, "pm_deg": 70.0}]
+print(json.dumps([size.device_sizes(target, tables) for target in targets]))
+"""
+
+
+def device_sizes_of(package):
+    environment = dict(os.environ, PYTHONPATH=f"{package}{os.pathsep}{ROOT}")
+    result = subprocess.run([sys.executable, "-c", SIZES_SCRIPT], env=environment, cwd=package,
+                            capture_output=True, text=True, check=True)
+    return json.loads(result.stdout)
+
+
+# At 120 V/us the tail asks less than Eq. 1, so Eq. 1 with C1 sets Cc. Hand
+# values at m = 10, CL = 2 pF and C1 = 33 fF + 12 M6 fingers of 5.6 fF =
+# 100.2 fF: 75 deg gives 1.3733 pF, three 17.4 um units; 70 deg gives
+# 0.9110 pF, three 14.2 um units. Returns the cases a set of sizes misses.
+def cc_unit_misses(sizes):
+    expected = [17.4, 14.2]
+    return [(got["w_ccf_um"], side) for got, side in zip(sizes, expected)
+            if abs(got["w_ccf_um"] - side) > 0.15]
+
+
+def test_cc_relation_sets_the_unit():
+    sizes = device_sizes_of(ROOT)
+    assert [entry["ng_m6"] for entry in sizes] == [12, 12]
+    assert cc_unit_misses(sizes) == []
+
+
 def test_misscaled_cc_relation_is_caught(tmp_path):
-    root = Path(__file__).resolve().parent.parent
-    shutil.copytree(root / "sizing", tmp_path / "sizing")
-    patch = CASES / "miller_cc_misscaled.patch"
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
-    misses = compensation_misses(load_copy(tmp_path))
+    copy = patched_copy(tmp_path, "miller_cc_misscaled.patch")
+    misses = compensation_misses(load_copy(copy))
     values = [(cc, expected) for _, cc, expected in misses if cc != "round trip"]
     assert len(values) == 2 and len(misses) == 4
     assert all(cc == pytest.approx(2 * expected, rel=0.01) for cc, expected in values)
+
+    # the same slip reaches the drawn sizes
+    sizes = device_sizes_of(copy)
+    assert len(cc_unit_misses(sizes)) == 2
+    assert all(got > 1.3 * side for got, side in cc_unit_misses(sizes))
+
+
+# Rz gm6 = 0 leaves the plain RHP zero, 1 removes it, and more puts it in
+# the left half plane. Hand values, Cc = 1 pF, CL = 2 pF, C1 = 0.15 pF,
+# m = 10: omega0 / p2 = 0.245, so 1 gives 90 - 13.77 - atan(0.015) = 75.37.
+def test_nulled_margin():
+    assert miller.nulled_phase_margin(1e-12, 10.0, 2e-12, 0.15e-12, 0.0) == pytest.approx(
+        miller.phase_margin(1e-12, 10.0, 2e-12, 0.15e-12), abs=1e-9)
+    assert miller.nulled_phase_margin(1e-12, 10.0, 2e-12, 0.15e-12, 1.0) == pytest.approx(
+        75.37, abs=0.01)
+    margins = [miller.nulled_phase_margin(1e-12, 3.0, 2e-12, 0.15e-12, k) for k in (0, 1, 2, 4)]
+    assert margins == sorted(margins)
 
 
 def test_device_ratios():
@@ -160,21 +221,56 @@ def plant(sizes):
     return {name: normalized[index] * SPEC[name] for index, name in enumerate(SPEC)}
 
 
-# Seed 1 converged at iteration 13 when measured, the bound leaves two spare.
-def test_plant_converges_measured_13(tmp_path):
-    history = tmp_path / "history.csv"
-    outcome = retarget(SPEC, dict, plant, seed=1, max_iterations=50, history_path=history)
+# Seed 1 reached the band at evaluation 16 when measured, the bound leaves
+# two spare. Returns what a copy of the loop gets wrong on the plant.
+def plant_misses(module, history):
+    outcome = module.retarget(SPEC, dict, plant, seed=1, max_iterations=18, history_path=history)
+    misses = []
+    if not outcome.converged:
+        misses.append("not converged")
+    if not all(SPEC[name] <= outcome.performance[name] <= SPEC[name] * (1 + BAND)
+               for name in SPEC):
+        misses.append("outside band")
+    return misses, outcome
 
-    assert outcome.converged
-    assert outcome.iterations <= 15
-    assert all(outcome.performance[name] >= SPEC[name] for name in SPEC)
+
+def test_plant_converges_measured_16(tmp_path):
+    history = tmp_path / "history.csv"
+    misses, outcome = plant_misses(sys.modules["sizing.retarget"], history)
+
+    assert misses == []
+    assert outcome.iterations <= 18
     assert "random" in outcome.history[1]["flag"]
+    assert sum(row["flag"].startswith("fit") and "random" not in row["flag"]
+               for row in outcome.history) >= 3
 
     with open(history) as stream:
         rows = list(csv.DictReader(stream))
     assert len(rows) == outcome.iterations
     assert rows[1]["flag"] == outcome.history[1]["flag"]
+    assert rows[-1]["verdict"] == "in band"
     assert float(rows[-1]["performance_pm"]) == pytest.approx(outcome.performance["pm"])
+
+
+def test_loop_that_ignores_its_fits_fails(tmp_path):
+    copy = load_copy(patched_copy(tmp_path, "retarget_ignores_fit.patch"), "retarget")
+    misses, outcome = plant_misses(copy, tmp_path / "history.csv")
+    assert "not converged" in misses
+    assert all(row["target"] == outcome.history[0]["target"] for row in outcome.history)
+
+
+# A point above its band is a miss as well as one below it.
+def test_band_both_ways(tmp_path):
+    above = lambda sizes: {name: 1.2 * SPEC[name] for name in SPEC}
+    outcome = retarget(SPEC, dict, above, seed=1, max_iterations=3,
+                       history_path=tmp_path / "history.csv")
+    assert not outcome.converged
+    assert outcome.history[0]["verdict"] == ["high ugb", "high slew", "high pm"]
+
+    inside = lambda sizes: {name: (1 + BAND / 2) * SPEC[name] for name in SPEC}
+    assert retarget(SPEC, dict, inside, 1, 3, tmp_path / "inside.csv").iterations == 1
+    floor = lambda performance: ["floor x"]
+    assert not retarget(SPEC, dict, inside, 1, 3, tmp_path / "floor.csv", checks=floor).converged
 
 
 def test_negative_target_is_replaced():
