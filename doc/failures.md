@@ -241,3 +241,41 @@ the controller's hold slack stands at 0.10 ns against a limit of 0.
 Fix: flow/ctrl/config.mk sets NUM_CORES = 1. The flow gives the same
 figures as before here (setup 6.95 ns, hold 0.10 ns, 0 route violations,
 48 s). Whether this was the cause on the landing machine is not known.
+
+## 17. Sizing loop at the worst corners
+
+The loop of sizing/size.py was reworked to size at slow_hot and fast_cold
+with the tail, stage-2 current, Cc unit, M6 fingers and Rz as knobs, and to
+stop only inside a 10 % band above each target. These slips were met on
+the way, each in `make size` runs on the schematic.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Output common mode at 0.573 V at slow_hot with a 12-finger tail | The error amplifier's diodes set the load current for a 60 µA tail | Tail held at 14 fingers; a smaller tail needs IB3 and the error amplifier rebalanced |
+| Slow-mode margin 54.3° at fast_cold with 12 sink and 8 M6 fingers | The slow-mode stage-2 current follows the same finger ratio | At least 12 sink and 12 M6 fingers, and slow-mode floors in the loop |
+| No point in the band | With the tail and pair held, slew over UGB is Itail over gm1, about 1 V/µs per MHz at slow_hot | Slew goal of 65 V/µs beside the 65 MHz UGB goal |
+| Most targets replaced by random ones, wild targets (416 MHz, negative) | With every point fitted and whole-finger knobs, the fits were ill-conditioned | A fit counts as singular above a condition number of 1e3, so old points are dropped sooner |
+| Rz at its 12 µm bound and UGB of 100 to 160 MHz | The zero was placed against the UGB, which gave gm6/gm1 of 1.6 | Stage 2 sized at Rz = 2/gm6, then Rz solved for the margin |
+| A step never reached 0.5 V | The 50 ns slew window was too short for a large Cc | 80 ns window |
+
+## 18. Power aim of 0.8 mW not reached by the loop
+
+Symptom: the loop's point in the band (evaluation 16 of sizing/history.csv,
+schematic: 14 tail and 19 sink fingers, 12 M6 fingers, a 12.3 µm Cc unit,
+Rz 2.3 µm) gives 65.3 MHz at slow_hot, 64.2° at fast_cold, 9.56 MHz slow,
+and 0.978 mW fast and 0.163 mW slow at typical, above the aims of 0.8 and
+0.15 mW. Its fast reset-phase margin is 55.1° on the schematic, at its
+floor.
+
+Cause: the evaluations at 0.75 mW (12 sink fingers) hold the UGB and slew
+goals but put the reset-phase margins under 55° (46.6° to 52.9° fast,
+50.7° to 52.2° slow, evaluations 2, 3, 6, 8, 11 and 12), because the smaller
+stage-2 current lowers gm6 against the reset-phase load. The loop lands in
+its band but does not minimise power, and it reached the fast margin
+through the sink current rather than through Rz.
+
+Outcome: the drawn sizes stay (1.107 mW and 0.180 mW, worst extracted UGB
+81.8 and 9.71 MHz). A run of signoff/pigota_core.toml on a redraw at the
+loop's sizes gave DRC 0 and an LVS match, but the whole configuration was
+not run on it, and the point's reset-phase margin leaves no room for the
+crossings.
