@@ -275,7 +275,7 @@ its band but does not minimise power, and it reached the fast margin
 through the sink current rather than through Rz.
 
 Outcome: the drawn sizes stay (1.107 mW and 0.180 mW, worst extracted UGB
-81.8 and 9.71 MHz). A run of signoff/pigota_core.toml on a redraw at the
-loop's sizes gave DRC 0 and an LVS match, but the whole configuration was
-not run on it, and the point's reset-phase margin leaves no room for the
-crossings.
+81.8 and 9.71 MHz). The loop's point was not drawn or run through
+signoff, because its reset-phase margin leaves no room for the crossings.
+A test redraw with 12 tail and 13 sink fingers showed that the layout
+script draws the new cards (signoff/pigota_core.toml: DRC 0, LVS match).
