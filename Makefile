@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff pending clean stage
 
-all: model gds
+all: model gds ctrl-netlist
 
 # whole IP in the gain-of-2 stage, both modes, typical corner
 stage: all
@@ -61,6 +61,13 @@ ctrl:
 
 ctrl-flow:
 	sh flow/ctrl/run_flow.sh
+
+# gate netlist of the controller for the stage testbenches: SPICE on the
+# kit's cells, and an Icarus image of the same netlist for d_cosim
+.PHONY: ctrl-netlist
+
+ctrl-netlist:
+	$(PYTHON) flow/ctrl/gates.py build/ctrl
 
 
 # design runs at slow_hot: gm/gds, node-X capacitance, EA diode current
