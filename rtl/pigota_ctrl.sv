@@ -12,7 +12,8 @@ module pigota_ctrl (
 );
 
     localparam logic [2:0] OVERLAP_LAST = 3'd3;    // 4 clocks in (1,1)
-    localparam logic [2:0] SETTLE_LAST  = 3'd5;    // 6 clocks to ready
+    localparam logic [2:0] FAST_LAST    = 3'd0;    // 1 clock to ready after CC_SLOW falls
+    localparam logic [2:0] SLOW_LAST    = 3'd4;    // 5 clocks to ready after BIAS_FAST falls
     localparam logic [7:0] STARTUP_LAST = 8'd159;  // 160 clocks (8 us at 20 MHz) for 5 us start-up and 500 ns recovery
 
     logic       mode_meta;
@@ -21,6 +22,7 @@ module pigota_ctrl (
     logic [2:0] count;
     logic [7:0] startup_count;
     logic       startup_done;
+    logic [2:0] settle_last;
 
     // ---- mode synchroniser ----
 
@@ -51,6 +53,11 @@ module pigota_ctrl (
 
     // ---- sequencer ----
 
+    // READY waits for the stage's recovery after the last step, measured in
+    // the gain-of-2 stage at every corner: at most 8 ns after CC_SLOW falls
+    // and 202 ns after BIAS_FAST falls, so each count leaves about a clock.
+    assign settle_last = target_fast ? FAST_LAST : SLOW_LAST;
+
     // Every request passes through (1,1): the control that the new mode
     // needs is raised first, and the other one is dropped only after the
     // overlap count. A request during the overlap restarts the count.
@@ -80,7 +87,7 @@ module pigota_ctrl (
                 count <= count + 3'd1;
             end
         end else if (!ready) begin
-            if (count != SETTLE_LAST)
+            if (count != settle_last)
                 count <= count + 3'd1;
             else if (startup_done)
                 ready <= 1'b1;

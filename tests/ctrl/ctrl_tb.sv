@@ -7,7 +7,8 @@ module ctrl_tb;
 
     localparam real    PERIOD      = 50.0;   // 20 MHz
     localparam integer OVERLAP     = 4;
-    localparam integer SETTLE      = 6;
+    localparam integer SETTLE_FAST = 1;
+    localparam integer SETTLE_SLOW = 5;
     localparam integer STARTUP     = 160;
     localparam integer RANDOM_RUNS = 4000;
     localparam integer SHOW_LIMIT  = 10;
@@ -111,7 +112,8 @@ module ctrl_tb;
                 else
                     slow_arrivals = slow_arrivals + 1;
             end
-        end else if (!model_ready && edge_count - step_edge >= SETTLE
+        end else if (!model_ready
+                     && edge_count - step_edge >= (heading_fast ? SETTLE_FAST : SETTLE_SLOW)
                      && edge_count - release_edge >= STARTUP) begin
             model_ready = 1'b1;
             if (starting)
