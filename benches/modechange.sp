@@ -1,39 +1,149 @@
-* pigota recovery from mode changes with 0.5 V held at the output
+* pigota mode changes through pigota_ctrl with 0.5 V held at the output
 .include stage.inc
 
-.param edge=0.5n vin=0.25
-.param tslow=1.0u tfast=3.0u tclk=50n
+.param edge=0.5n tclk=50n vin=0.25
+.param tpulse=1.035u trelease=1.185u
+.param tslow1=9.523u tfast1=10.523u tslow2=11.527u tfast2=12.527u tend=13.5u
+.csparam edge=edge tpulse=tpulse trelease=trelease tend=tend
+.csparam tslow1=tslow1 tfast1=tfast1 tslow2=tslow2 tfast2=tfast2
 
+* ---- supplies and references ------------------------------------------------
 VDD    VDD   0     {vdd}
 VDRV   VDRV  0     {vdd}
 VOCM   VOCM  0     0.6
 IREF   0     IREF  10u
+
+* ---- sequencer --------------------------------------------------------------
+* Rising clock edges at 25 ns + k*50 ns. RST_N is released 10 ns after the
+* first edge, so the controls reach fast at 375 ns. It is pulsed low for
+* three clocks from tpulse in fast mode, which restarts the start-up count,
+* so READY rises at 9.175 us. Each mode change then steps MODE 2 ns before
+* (tslow1, tfast1) or 2 ns after (tslow2, tfast2) a rising clock edge.
+VCK    CKS   0     pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
+VRST   RSTS  0     pwl(0 0 35n 0 {35n+edge} {vdd} {tpulse} {vdd} {tpulse+edge} 0
++                      {trelease} 0 {trelease+edge} {vdd})
+VMODE  MODES 0     pwl(0 {vdd} {tslow1} {vdd} {tslow1+edge} 0 {tfast1} 0 {tfast1+edge} {vdd}
++                      {tslow2} {vdd} {tslow2+edge} 0 {tfast2} 0 {tfast2+edge} {vdd})
+XRCK   CKS   CLK   VSS   rppd w=1u l=3.6u
+XRRST  RSTS  RSTN  VSS   rppd w=1u l=3.6u
+XRMODE MODES MODE  VSS   rppd w=1u l=3.6u
+
+* pigota_ctrl's gate netlist in Icarus; its controls reach BF and CS through
+* the stage's kit resistors from GF and GS
+ASENSE [CLK RSTN MODE] [clk_d rst_n_d mode_d] ctrl_in
+ACTRL  [clk_d rst_n_d mode_d] [bias_fast_d cc_slow_b_d ready_d] ctrl
+AOUT   [bias_fast_d ready_d] [GF READY] ctrl_out
+AOUTB  [cc_slow_b_d] [GS] ctrl_out_b
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/pigota_ctrl_cosim.vvp"] delay=0.3n
+.model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+.model ctrl_out_b dac_bridge out_low={vdd} out_high=0 t_rise=0.2n t_fall=0.2n
+
+* ---- stage ------------------------------------------------------------------
+* reset released at 100 ns, then 0.25 V differential in, 0.5 V out
 VR1    R1C   0     pwl(0 {vdd} 100n {vdd} {100n+edge} 0)
 VSP    SP    0     pwl(0 0.6 150n 0.6 {150n+edge} {0.6+vin/2})
 VSN    SN    0     pwl(0 0.6 150n 0.6 {150n+edge} {0.6-vin/2})
 
-* controls in the planned order, four clocks apart: to slow, CC_SLOW rises
-* first; to fast, BIAS_FAST rises first
-VGS    GS    0     pwl(0 0 {tslow} 0 {tslow+edge} {vdd} {tfast+4*tclk} {vdd} {tfast+4*tclk+edge} 0)
-VGF    GF    0     pwl(0 {vdd} {tslow+4*tclk} {vdd} {tslow+4*tclk+edge} 0 {tfast} 0 {tfast+edge} {vdd})
-
 .control
-save v(outp) v(outn)
-tran 0.5n 4.6u 0 2n
+save v(outp) v(outn) v(bf) v(cs) v(ready) v(vdd)
+tran 0.5n $&tend 0 2n
 let vod = v(outp) - v(outn)
-meas tran vod_fast find vod at=0.99u
-meas tran vod_slow find vod at=2.99u
-meas tran vod_end  find vod at=4.59u
+let half = v(vdd)[0] / 2
 
-* last sample outside 0.1 % of the settled value, after each change
-let slow_window = (time gt 1.0u) * (time lt 3.0u)
-let fast_window = time gt 3.0u
-let out_slow = slow_window * (abs(vod - vod_slow) gt 1e-3 * abs(vod_slow))
-let out_fast = fast_window * (abs(vod - vod_end)  gt 1e-3 * abs(vod_end))
-let to_slow_ns = (vecmax(time * out_slow) - 1.0u) * 1e9
-let to_fast_ns = (vecmax(time * out_fast) - 3.0u) * 1e9
-meas tran dip_slow min vod from=1.0u to=3.0u
-meas tran dip_fast min vod from=3.0u to=4.6u
-print to_slow_ns to_fast_ns vod_fast vod_slow vod_end dip_slow dip_fast
+* ---- controls at the operating point ----
+* Reset holds slow mode, so BIAS_FAST and READY sit at 0 and CC_SLOW at vdd.
+let rail_errors = unitvec(3)
+let rail_errors[0] = abs(v(bf)[0])
+let rail_errors[1] = abs(v(vdd)[0] - v(cs)[0])
+let rail_errors[2] = abs(v(ready)[0])
+let ctrl_rail_mv = 1000 * vecmax(rail_errors)
+
+* ---- events ----
+* 0: RST_N release in fast mode, 1 and 3: to slow, 2 and 4: to fast.
+* Each is timed from the middle of its edge, and its window runs to the
+* next event.
+let starts = unitvec(5)
+let starts[0] = tpulse
+let starts[1] = tslow1
+let starts[2] = tfast1
+let starts[3] = tslow2
+let starts[4] = tfast2
+let marks = starts + edge / 2
+let marks[0] = trelease + edge / 2
+let ends = unitvec(5)
+let ends[0] = tslow1
+let ends[1] = tfast1
+let ends[2] = tslow2
+let ends[3] = tfast2
+let ends[4] = tend
+let to_fast = unitvec(5)
+let to_fast[1] = 0
+let to_fast[3] = 0
+let settle = unitvec(5)
+let ready_times = unitvec(5)
+let after_step = unitvec(5)
+let levels = unitvec(5)
+
+let event = 0
+repeat 5
+  let mark = marks[event]
+  let level_at = ends[event] - 5e-9
+  meas tran level find vod at=$&level_at
+  meas tran ready_at when v(ready)=$&half rise=1 td=$&mark
+
+  * last step: CC_SLOW falls on the way to fast, BIAS_FAST on the way to slow
+  let kind = to_fast[event]
+  if kind = 1
+    meas tran step_at when v(cs)=$&half fall=1 td=$&mark
+  else
+    meas tran step_at when v(bf)=$&half fall=1 td=$&mark
+  end
+
+  * last sample outside 0.1 % of the level at the end of the window
+  let window = (time gt starts[event]) * (time lt ends[event])
+  let outside = window * (abs(vod - level) gt 1e-3 * abs(level))
+  let last_out = vecmax(time * outside)
+  let settle[event] = (last_out - mark) * 1e9
+  let ready_times[event] = (ready_at - mark) * 1e9
+  let after_step[event] = (last_out - step_at) * 1e9
+  let levels[event] = level
+  let event = event + 1
+end
+
+* ---- figures ----
+let reset_settle_ns       = settle[0]
+let reset_ready_ns        = ready_times[0]
+let slow_before_settle_ns = settle[1]
+let slow_before_ready_ns  = ready_times[1]
+let fast_before_settle_ns = settle[2]
+let fast_before_ready_ns  = ready_times[2]
+let slow_after_settle_ns  = settle[3]
+let slow_after_ready_ns   = ready_times[3]
+let fast_after_settle_ns  = settle[4]
+let fast_after_ready_ns   = ready_times[4]
+
+let pair = unitvec(2)
+let pair[0] = settle[1]
+let pair[1] = settle[3]
+let to_slow_ns = vecmax(pair)
+let pair[0] = settle[2]
+let pair[1] = settle[4]
+let to_fast_ns = vecmax(pair)
+let pair[0] = after_step[1]
+let pair[1] = after_step[3]
+let step_to_slow_ns = vecmax(pair)
+let pair[0] = after_step[2]
+let pair[1] = after_step[4]
+let step_to_fast_ns = vecmax(pair)
+let reset_step_ns = after_step[0]
+let ready_margin_ns = vecmin(ready_times - settle)
+let vod_fast = levels[0]
+let vod_slow = levels[1]
+
+print to_slow_ns to_fast_ns ready_margin_ns step_to_slow_ns step_to_fast_ns reset_step_ns
+print reset_settle_ns reset_ready_ns slow_before_settle_ns slow_before_ready_ns
+print fast_before_settle_ns fast_before_ready_ns slow_after_settle_ns slow_after_ready_ns
+print fast_after_settle_ns fast_after_ready_ns vod_fast vod_slow ctrl_rail_mv
 .endc
 .end

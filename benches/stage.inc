@@ -12,9 +12,10 @@ XRSN   SN    SIN   VSS   rppd w=1u l=3.6u
 XRGF   GF    BF    VSS   rppd w=1u l=3.6u
 XRGS   GS    CS    VSS   rppd w=1u l=3.6u
 
-* input offset stand-in, zero except in the offset decks
-.param vos=0
-VOS    INPD  INP   {vos}
+* input offset stand-in, zero except in the offset decks; one transient may
+* step it from vos to vos_late at tvos
+.param vos=0 vos_late=0 tvos=1
+VOS    INPD  INP   pwl(0 {vos} {tvos} {vos} {tvos+1n} {vos_late})
 XDUT   VDD VSS INPD INN OUTP OUTN VOCM IREF BF CS  pigota
 
 * ---- Cs = 1.0 pF and Cf = 0.5 pF from one 0.5 pF unit -----------------------

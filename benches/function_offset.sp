@@ -1,0 +1,119 @@
+* pigota gain-of-2 stage at full swing with an input offset of either sign
+.include stage.inc
+
+.param edge=0.5n tclk=50n
+.param vin=0.25
+
+* +3 and -3 sigma of input offset (5.6 mV, from the offset bench's 1.87 mV
+* at the typical corner). The second case starts at tcase, and the offset
+* steps inside its reset phase, so the reset stores the new one on Cs.
+.param tcase=4.8u
+.param vos=5.6m vos_late=-5.6m tvos={tcase+50n}
+.csparam tcase=tcase
+
+* ---- supplies and references ------------------------------------------------
+VDD    VDD   0     {vdd}
+VDRV   VDRV  0     {vdd}
+VOCM   VOCM  0     0.6
+IREF   0     IREF  10u
+
+* ---- sequencer --------------------------------------------------------------
+* As in function.sp for the first case. MODE rises again at tcase, so the
+* controls return to fast through (1,1) while the stage is in reset.
+VCK    CKS   0     pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
+VRST   RSTS  0     pwl(0 0 35n 0 {35n+edge} {vdd})
+VMODE  MODES 0     pwl(0 {vdd} 1.7u {vdd} {1.7u+edge} 0 {tcase} 0 {tcase+edge} {vdd}
++                      {tcase+1.7u} {vdd} {tcase+1.7u+edge} 0)
+XRCK   CKS   CLK   VSS   rppd w=1u l=3.6u
+XRRST  RSTS  RSTN  VSS   rppd w=1u l=3.6u
+XRMODE MODES MODE  VSS   rppd w=1u l=3.6u
+
+* pigota_ctrl's gate netlist in Icarus; its controls reach BF and CS through
+* the stage's kit resistors from GF and GS
+ASENSE [CLK RSTN MODE] [clk_d rst_n_d mode_d] ctrl_in
+ACTRL  [clk_d rst_n_d mode_d] [bias_fast_d cc_slow_b_d ready_d] ctrl
+AOUT   [bias_fast_d ready_d] [GF READY] ctrl_out
+AOUTB  [cc_slow_b_d] [GS] ctrl_out_b
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/pigota_ctrl_cosim.vvp"] delay=0.3n
+.model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+.model ctrl_out_b dac_bridge out_low={vdd} out_high=0 t_rise=0.2n t_fall=0.2n
+
+* ---- stage sequence ---------------------------------------------------------
+* each case as function.sp: fast reset to 0.5 us, zero, +vin at 0.8 us,
+* -vin at 1.2 us, then slow reset from 1.7 us to 2.4 us, zero, +vin at
+* 3.2 us, -vin at 4.0 us
+VR1    R1C   0     pwl(0 {vdd} 500n {vdd} {500n+edge} 0 1.7u 0 {1.7u+edge} {vdd} 2.4u {vdd} {2.4u+edge} 0
++                      {tcase} 0 {tcase+edge} {vdd} {tcase+500n} {vdd} {tcase+500n+edge} 0
++                      {tcase+1.7u} 0 {tcase+1.7u+edge} {vdd} {tcase+2.4u} {vdd} {tcase+2.4u+edge} 0)
+VSP    SP    0     pwl(0 0.6 800n 0.6 {800n+edge} {0.6+vin/2} 1.2u {0.6+vin/2} {1.2u+edge} {0.6-vin/2}
++                      1.6u {0.6-vin/2} {1.6u+edge} 0.6 3.2u 0.6 {3.2u+edge} {0.6+vin/2} 4.0u {0.6+vin/2}
++                      {4.0u+edge} {0.6-vin/2} {tcase} {0.6-vin/2} {tcase+edge} 0.6
++                      {tcase+800n} 0.6 {tcase+800n+edge} {0.6+vin/2} {tcase+1.2u} {0.6+vin/2}
++                      {tcase+1.2u+edge} {0.6-vin/2} {tcase+1.6u} {0.6-vin/2} {tcase+1.6u+edge} 0.6
++                      {tcase+3.2u} 0.6 {tcase+3.2u+edge} {0.6+vin/2} {tcase+4.0u} {0.6+vin/2}
++                      {tcase+4.0u+edge} {0.6-vin/2})
+VSN    SN    0     pwl(0 0.6 800n 0.6 {800n+edge} {0.6-vin/2} 1.2u {0.6-vin/2} {1.2u+edge} {0.6+vin/2}
++                      1.6u {0.6+vin/2} {1.6u+edge} 0.6 3.2u 0.6 {3.2u+edge} {0.6-vin/2} 4.0u {0.6-vin/2}
++                      {4.0u+edge} {0.6+vin/2} {tcase} {0.6+vin/2} {tcase+edge} 0.6
++                      {tcase+800n} 0.6 {tcase+800n+edge} {0.6-vin/2} {tcase+1.2u} {0.6-vin/2}
++                      {tcase+1.2u+edge} {0.6+vin/2} {tcase+1.6u} {0.6+vin/2} {tcase+1.6u+edge} 0.6
++                      {tcase+3.2u} 0.6 {tcase+3.2u+edge} {0.6-vin/2} {tcase+4.0u} {0.6-vin/2}
++                      {tcase+4.0u+edge} {0.6+vin/2})
+
+.control
+save v(outp) v(outn) v(sp) v(sn) v(bf) v(cs) v(ready) v(vdd)
+tran 0.5n 9.6u 0 2n
+let vod = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
+let vid = v(sp) - v(sn)
+
+* ---- controls at the operating point ----
+let rail_errors = unitvec(3)
+let rail_errors[0] = abs(v(bf)[0])
+let rail_errors[1] = abs(v(vdd)[0] - v(cs)[0])
+let rail_errors[2] = abs(v(ready)[0])
+let ctrl_rail_mv = 1000 * vecmax(rail_errors)
+
+* ---- gain error and output common mode of each case ----
+let worst = unitvec(2)
+let cm_worst = unitvec(2)
+let run = 0
+repeat 2
+  let shift = run * tcase
+  let at = shift + 0.795u
+  meas tran fast_zero find vod at=$&at
+  let at = shift + 1.195u
+  meas tran fast_pos  find vod at=$&at
+  meas tran vid_pos   find vid at=$&at
+  let at = shift + 1.595u
+  meas tran fast_neg  find vod at=$&at
+  meas tran vid_neg   find vid at=$&at
+  meas tran cm_fast   find vcm at=$&at
+  let at = shift + 3.195u
+  meas tran slow_zero find vod at=$&at
+  let at = shift + 3.995u
+  meas tran slow_pos  find vod at=$&at
+  let at = shift + 4.795u
+  meas tran slow_neg  find vod at=$&at
+  meas tran cm_slow   find vcm at=$&at
+
+  let errors = unitvec(4)
+  let errors[0] = abs((fast_pos - fast_zero) / (2 * vid_pos) - 1)
+  let errors[1] = abs((fast_neg - fast_zero) / (2 * vid_neg) - 1)
+  let errors[2] = abs((slow_pos - slow_zero) / (2 * vid_pos) - 1)
+  let errors[3] = abs((slow_neg - slow_zero) / (2 * vid_neg) - 1)
+  let cm_errors = unitvec(2)
+  let cm_errors[0] = abs(cm_fast - 0.6)
+  let cm_errors[1] = abs(cm_slow - 0.6)
+  let worst[run] = 100 * vecmax(errors)
+  let cm_worst[run] = 1000 * vecmax(cm_errors)
+  let run = run + 1
+end
+let gain_err_pos_pct = worst[0]
+let gain_err_neg_pct = worst[1]
+let offset_gain_err_pct = vecmax(worst)
+let offset_cm_err_mv = vecmax(cm_worst)
+print offset_gain_err_pct offset_cm_err_mv gain_err_pos_pct gain_err_neg_pct ctrl_rail_mv
+.endc
+.end
