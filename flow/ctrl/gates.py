@@ -123,10 +123,17 @@ def synthesise(rtl, liberty, work):
         f"write_verilog -noattr {verilog}",
     ]) + "\n")
     run(["yosys", "-q", "-l", str(work / "yosys.log"), "-s", str(script)], work / "yosys.out", "yosys")
+    return read_design(design), verilog.read_text()
+
+
+def read_design(path):
     try:
-        return json.loads(design.read_text()), verilog.read_text()
+        design = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
-        raise NetlistError(f"cannot read the synthesised netlist: {error}") from None
+        raise NetlistError(f"cannot read the synthesised netlist {path}: {error}") from None
+    if not isinstance(design, dict):
+        raise NetlistError(f"{path} holds no Yosys netlist")
+    return design
 
 
 # ---- SPICE netlist ----
@@ -164,10 +171,16 @@ def gate_netlist(design, subckts, source):
     """The module TOP of a Yosys JSON netlist as SPICE text."""
     try:
         module = design["modules"][TOP]
-        cells = module["cells"]
-        ports = module["ports"]
+        cells, ports = module["cells"], module["ports"]
     except (KeyError, TypeError):
         raise NetlistError(f"no module {TOP} with ports and cells in the synthesised netlist") from None
+    try:
+        return _gate_netlist(module, cells, ports, subckts, source)
+    except (KeyError, TypeError, AttributeError, IndexError) as error:
+        raise NetlistError(f"garbled netlist of {TOP}: {type(error).__name__} {error}") from None
+
+
+def _gate_netlist(module, cells, ports, subckts, source):
     if sorted(ports) != sorted(PORTS):
         raise NetlistError(f"{TOP} has ports {sorted(ports)}, expected {PORTS}")
     if any(len(ports[name]["bits"]) != 1 or not isinstance(ports[name]["bits"][0], int) for name in PORTS):
