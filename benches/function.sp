@@ -23,8 +23,12 @@ XRCK   CKS   CLK   VSS   rppd w=1u l=3.6u
 XRRST  RSTS  RSTN  VSS   rppd w=1u l=3.6u
 XRMODE MODES MODE  VSS   rppd w=1u l=3.6u
 
-* pigota_ctrl's gate netlist in Icarus; its controls reach BF and CS through
-* the stage's kit resistors from GF and GS
+* pigota_ctrl's gate netlist runs in Icarus, on the amplifier's supply level.
+* d_cosim holds its outputs at 0 in the operating point, before Icarus has
+* run, so the wrapper inverts cc_slow and ctrl_out_b inverts it back, and the
+* operating point sees the reset state. The 0.3 ns delay stands for the
+* flip-flops' clock-to-output time, which the kit's Verilog leaves out. The
+* controls reach BF and CS through the stage's kit resistors from GF and GS.
 ASENSE [CLK RSTN MODE] [clk_d rst_n_d mode_d] ctrl_in
 ACTRL  [clk_d rst_n_d mode_d] [bias_fast_d cc_slow_b_d ready_d] ctrl
 AOUT   [bias_fast_d ready_d] [GF READY] ctrl_out
@@ -52,21 +56,26 @@ let vod = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 let vid = v(sp) - v(sn)
 
-* ---- controls at the operating point ----
-* Reset holds slow mode, so BIAS_FAST and READY sit at 0 and CC_SLOW at vdd.
-let rail_errors = unitvec(3)
-let rail_errors[0] = abs(v(bf)[0])
-let rail_errors[1] = abs(v(vdd)[0] - v(cs)[0])
-let rail_errors[2] = abs(v(ready)[0])
-let ctrl_rail_mv = 1000 * vecmax(rail_errors)
-
-* ---- controls in each measured interval ----
-* READY must stay low, because the start-up count (8 us) outlasts the run.
+* ---- controls at their rails ----
+* Reset holds slow mode in the operating point, so BIAS_FAST and READY sit
+* at 0 and CC_SLOW at vdd. READY must stay low, because the start-up count
+* (8 us) outlasts the run.
 meas tran bf_fast   min v(bf) from=0.5u to=1.6u
 meas tran cs_fast   max v(cs) from=0.5u to=1.6u
 meas tran bf_slow   max v(bf) from=2.4u to=4.8u
 meas tran cs_slow   min v(cs) from=2.4u to=4.8u
 meas tran ready_max max v(ready)
+let supply = v(vdd)[0]
+let rail_errors = unitvec(8)
+let rail_errors[0] = abs(v(bf)[0])
+let rail_errors[1] = abs(supply - v(cs)[0])
+let rail_errors[2] = abs(v(ready)[0])
+let rail_errors[3] = abs(supply - bf_fast)
+let rail_errors[4] = abs(cs_fast)
+let rail_errors[5] = abs(bf_slow)
+let rail_errors[6] = abs(supply - cs_slow)
+let rail_errors[7] = abs(ready_max)
+let ctrl_rail_mv = 1000 * vecmax(rail_errors)
 
 * ---- levels at the end of each interval ----
 meas tran fast_zero find vod at=0.795u

@@ -28,8 +28,12 @@ XRCK   CKS   CLK   VSS   rppd w=1u l=3.6u
 XRRST  RSTS  RSTN  VSS   rppd w=1u l=3.6u
 XRMODE MODES MODE  VSS   rppd w=1u l=3.6u
 
-* pigota_ctrl's gate netlist in Icarus; its controls reach BF and CS through
-* the stage's kit resistors from GF and GS
+* pigota_ctrl's gate netlist runs in Icarus, on the amplifier's supply level.
+* d_cosim holds its outputs at 0 in the operating point, before Icarus has
+* run, so the wrapper inverts cc_slow and ctrl_out_b inverts it back, and the
+* operating point sees the reset state. The 0.3 ns delay stands for the
+* flip-flops' clock-to-output time, which the kit's Verilog leaves out. The
+* controls reach BF and CS through the stage's kit resistors from GF and GS.
 ASENSE [CLK RSTN MODE] [clk_d rst_n_d mode_d] ctrl_in
 ACTRL  [clk_d rst_n_d mode_d] [bias_fast_d cc_slow_b_d ready_d] ctrl
 AOUT   [bias_fast_d ready_d] [GF READY] ctrl_out
@@ -68,19 +72,39 @@ let vod = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 let vid = v(sp) - v(sn)
 
-* ---- controls at the operating point ----
-let rail_errors = unitvec(3)
+* ---- controls at their rails ----
+* Reset holds slow mode in the operating point, so BIAS_FAST and READY sit
+* at 0 and CC_SLOW at vdd. READY may rise late in the second case, once the
+* start-up count (8 us) has run out.
+let supply = v(vdd)[0]
+let rail_errors = unitvec(11)
 let rail_errors[0] = abs(v(bf)[0])
-let rail_errors[1] = abs(v(vdd)[0] - v(cs)[0])
+let rail_errors[1] = abs(supply - v(cs)[0])
 let rail_errors[2] = abs(v(ready)[0])
-let ctrl_rail_mv = 1000 * vecmax(rail_errors)
 
-* ---- gain error and output common mode of each case ----
+* ---- controls, gain error and output common mode of each case ----
 let worst = unitvec(2)
 let cm_worst = unitvec(2)
 let run = 0
 repeat 2
   let shift = run * tcase
+  let begin = shift + 0.5u
+  let finish = shift + 1.6u
+  meas tran bf_fast min v(bf) from=$&begin to=$&finish
+  meas tran cs_fast max v(cs) from=$&begin to=$&finish
+  let begin = shift + 2.4u
+  let finish = shift + 4.79u
+  meas tran bf_slow max v(bf) from=$&begin to=$&finish
+  meas tran cs_slow min v(cs) from=$&begin to=$&finish
+  let slot = 3 + 4 * run
+  let rail_errors[slot] = abs(supply - bf_fast)
+  let slot = slot + 1
+  let rail_errors[slot] = abs(cs_fast)
+  let slot = slot + 1
+  let rail_errors[slot] = abs(bf_slow)
+  let slot = slot + 1
+  let rail_errors[slot] = abs(supply - cs_slow)
+
   let at = shift + 0.795u
   meas tran fast_zero find vod at=$&at
   let at = shift + 1.195u
@@ -114,6 +138,7 @@ let gain_err_pos_pct = worst[0]
 let gain_err_neg_pct = worst[1]
 let offset_gain_err_pct = vecmax(worst)
 let offset_cm_err_mv = vecmax(cm_worst)
+let ctrl_rail_mv = 1000 * vecmax(rail_errors)
 print offset_gain_err_pct offset_cm_err_mv gain_err_pos_pct gain_err_neg_pct ctrl_rail_mv
 .endc
 .end

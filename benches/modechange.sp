@@ -28,8 +28,12 @@ XRCK   CKS   CLK   VSS   rppd w=1u l=3.6u
 XRRST  RSTS  RSTN  VSS   rppd w=1u l=3.6u
 XRMODE MODES MODE  VSS   rppd w=1u l=3.6u
 
-* pigota_ctrl's gate netlist in Icarus; its controls reach BF and CS through
-* the stage's kit resistors from GF and GS
+* pigota_ctrl's gate netlist runs in Icarus, on the amplifier's supply level.
+* d_cosim holds its outputs at 0 in the operating point, before Icarus has
+* run, so the wrapper inverts cc_slow and ctrl_out_b inverts it back, and the
+* operating point sees the reset state. The 0.3 ns delay stands for the
+* flip-flops' clock-to-output time, which the kit's Verilog leaves out. The
+* controls reach BF and CS through the stage's kit resistors from GF and GS.
 ASENSE [CLK RSTN MODE] [clk_d rst_n_d mode_d] ctrl_in
 ACTRL  [clk_d rst_n_d mode_d] [bias_fast_d cc_slow_b_d ready_d] ctrl
 AOUT   [bias_fast_d ready_d] [GF READY] ctrl_out
@@ -51,13 +55,13 @@ tran 0.5n $&tend 0 2n
 let vod = v(outp) - v(outn)
 let half = v(vdd)[0] / 2
 
-* ---- controls at the operating point ----
+* ---- controls in the operating point ----
 * Reset holds slow mode, so BIAS_FAST and READY sit at 0 and CC_SLOW at vdd.
-let rail_errors = unitvec(3)
+let supply = v(vdd)[0]
+let rail_errors = unitvec(18)
 let rail_errors[0] = abs(v(bf)[0])
-let rail_errors[1] = abs(v(vdd)[0] - v(cs)[0])
+let rail_errors[1] = abs(supply - v(cs)[0])
 let rail_errors[2] = abs(v(ready)[0])
-let ctrl_rail_mv = 1000 * vecmax(rail_errors)
 
 * ---- events ----
 * 0: RST_N release in fast mode, 1 and 3: to slow, 2 and 4: to fast.
@@ -100,6 +104,17 @@ repeat 5
     meas tran step_at when v(bf)=$&half fall=1 td=$&mark
   end
 
+  * controls and READY at their rails at the end of the window
+  meas tran bf_end    find v(bf)    at=$&level_at
+  meas tran cs_end    find v(cs)    at=$&level_at
+  meas tran ready_end find v(ready) at=$&level_at
+  let slot = 3 + 3 * event
+  let rail_errors[slot] = abs(kind * supply - bf_end)
+  let slot = slot + 1
+  let rail_errors[slot] = abs((1 - kind) * supply - cs_end)
+  let slot = slot + 1
+  let rail_errors[slot] = abs(supply - ready_end)
+
   * last sample outside 0.1 % of the level at the end of the window
   let window = (time gt starts[event]) * (time lt ends[event])
   let outside = window * (abs(vod - level) gt 1e-3 * abs(level))
@@ -138,6 +153,7 @@ let pair[1] = after_step[4]
 let step_to_fast_ns = vecmax(pair)
 let reset_step_ns = after_step[0]
 let ready_margin_ns = vecmin(ready_times - settle)
+let ctrl_rail_mv = 1000 * vecmax(rail_errors)
 let vod_fast = levels[0]
 let vod_slow = levels[1]
 
