@@ -16,9 +16,9 @@ VSP    SP    0     0.6
 VSN    SN    0     0.6
 
 * fast first, then slow in the planned order: CC_SLOW rises, BIAS_FAST
-* falls four 50 ns clocks later
+* falls two 50 ns clocks later
 VGS    GS    0     pwl(0 0 {tslow} 0 {tslow+edge} {vdd})
-VGF    GF    0     pwl(0 {vdd} {tslow+200n} {vdd} {tslow+200n+edge} 0)
+VGF    GF    0     pwl(0 {vdd} {tslow+100n} {vdd} {tslow+100n+edge} 0)
 
 .control
 save i(vdd) v(vdd)

@@ -11,7 +11,7 @@ module pigota_ctrl (
     output logic ready
 );
 
-    localparam logic [2:0] OVERLAP_LAST = 3'd3;    // 4 clocks in (1,1)
+    localparam logic [2:0] OVERLAP_LAST = 3'd1;    // 2 clocks in (1,1)
     localparam logic [2:0] FAST_LAST    = 3'd0;    // 1 clock to ready after CC_SLOW falls
     localparam logic [2:0] SLOW_LAST    = 3'd4;    // 5 clocks to ready after BIAS_FAST falls
     localparam logic [7:0] STARTUP_LAST = 8'd159;  // 160 clocks (8 us at 20 MHz) for 5 us start-up and 500 ns recovery

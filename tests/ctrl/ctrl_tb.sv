@@ -6,7 +6,7 @@
 module ctrl_tb;
 
     localparam real    PERIOD      = 50.0;   // 20 MHz
-    localparam integer OVERLAP     = 4;
+    localparam integer OVERLAP     = 2;
     localparam integer SETTLE_FAST = 1;
     localparam integer SETTLE_SLOW = 5;
     localparam integer STARTUP     = 160;
