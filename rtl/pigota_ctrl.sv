@@ -16,6 +16,8 @@ module pigota_ctrl (
     localparam logic [2:0] SLOW_LAST    = 3'd4;    // 5 clocks to ready after BIAS_FAST falls
     localparam logic [7:0] STARTUP_LAST = 8'd159;  // 160 clocks (8 us at 20 MHz) for 5 us start-up and 500 ns recovery
 
+    logic       reset_meta;
+    logic       rst_sync_n;
     logic       mode_meta;
     logic       mode_sync;
     logic       target_fast;
@@ -24,10 +26,25 @@ module pigota_ctrl (
     logic       startup_done;
     logic [2:0] settle_last;
 
-    // ---- mode synchroniser ----
+    // ---- reset synchroniser ----
 
+    // RST_N is taken at once and released on the second clock edge after it
+    // rises, so that no flip-flop leaves reset inside its recovery window
+    // and the controls can never be split into the undriven (0,0) state.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            reset_meta <= 1'b0;
+            rst_sync_n <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            rst_sync_n <= reset_meta;
+        end
+    end
+
+    // ---- mode synchroniser ----
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             mode_meta <= 1'b0;
             mode_sync <= 1'b0;
         end else begin
@@ -44,8 +61,8 @@ module pigota_ctrl (
     // once, and READY then waits for both the count and the sequence.
     assign startup_done = (startup_count == STARTUP_LAST);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
             startup_count <= 8'd0;
         else if (!startup_done)
             startup_count <= startup_count + 8'd1;
@@ -61,8 +78,8 @@ module pigota_ctrl (
     // Every request passes through (1,1): the control that the new mode
     // needs is raised first, and the other one is dropped only after the
     // overlap count. A request during the overlap restarts the count.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             target_fast <= 1'b0;
             bias_fast   <= 1'b0;
             cc_slow     <= 1'b1;

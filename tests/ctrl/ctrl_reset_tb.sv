@@ -6,7 +6,7 @@
 module ctrl_reset_tb;
 
     localparam real    PERIOD  = 50.0;
-    localparam integer STARTUP = 160;
+    localparam integer STARTUP = 162;   // two synchroniser clocks, then the 160-clock count
 
     // every input starts unknown, and so does every register of the design
     logic clk;

@@ -46,6 +46,8 @@ module ctrl_tb;
     integer release_edge;
     integer request_edge;
     integer step_edge;
+    bit     release_first;
+    bit     release_second;
     bit     sample_first;
     bit     sample_second;
     bit     heading_fast;
@@ -140,16 +142,23 @@ module ctrl_tb;
     end
 
     always @(negedge rst_n) begin
-        reset_entries = reset_entries + 1;
-        reset_in_fast = model_bias_fast && !model_cc_slow;
+        reset_entries  = reset_entries + 1;
+        reset_in_fast  = model_bias_fast && !model_cc_slow;
+        release_first  = 1'b0;
+        release_second = 1'b0;
         model_reset();
     end
 
+    // The release of reset passes two synchroniser flip-flops, so the
+    // first edge that counts is the third after RST_N rises.
     always @(posedge clk) begin
-        if (rst_n)
+        if (rst_n && release_second) begin
             model_clock();
-        else
+        end else begin
+            release_second = rst_n && release_first;
+            release_first  = rst_n;
             model_reset();
+        end
     end
 
     // ------------------------------------------------------------------------
