@@ -85,9 +85,13 @@ size:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# datasheet plots at the typical corner (needs matplotlib in build/venv)
-.PHONY: plots
+# datasheet plots from fresh runs on the extracted core (needs matplotlib in build/venv)
+.PHONY: plots sheet
 
-plots:
+plots: all
 	build/venv/bin/python -m pip install -q --disable-pip-version-check matplotlib
 	build/venv/bin/python benches/plots.py
+
+# datasheet table from the last whole run's values.csv
+sheet:
+	$(PYTHON) benches/sheet.py

@@ -4,8 +4,8 @@
 * ----------------------------------------------------------------------------
 * A differential circuit without mismatch has no path from VDD or the input
 * common mode to the differential output, so these figures are finite only
-* through mismatch. Its rows draw the kit's mismatch with fixed seeds, and a
-* run without it prints what the asymmetry of the extracted wiring gives.
+* through mismatch. The rows draw the kit's mismatch with fixed seeds. A run
+* without it prints near 200 dB, which is numerical noise, not a figure.
 .include ../spice/pigota.spice
 
 .param fast=1

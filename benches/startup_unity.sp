@@ -2,6 +2,7 @@
 .include ../spice/pigota.spice
 
 .param fast=1 tramp=10u
+.csparam tramp={tramp}
 
 * inputs joined to the opposite outputs through the kit resistor
 XDUT   VDD VSS INP INN OUTP OUTN VOCM IREF BF CS  pigota
@@ -45,6 +46,14 @@ end
 let settle_us = vecmax(result)
 let fast_us = result[0]
 let slow_us = result[1]
-print settle_us fast_us slow_us
+
+* ---- from the ramp's end ----
+* An output already inside its bands when the ramp ends counts as zero.
+let after = result - tramp * 1e6
+let after = (after + abs(after)) / 2
+let after_us = vecmax(after)
+let fast_after_us = after[0]
+let slow_after_us = after[1]
+print settle_us fast_us slow_us after_us fast_after_us slow_after_us
 .endc
 .end

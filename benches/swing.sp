@@ -26,7 +26,7 @@ VSN    SN    0     pwl(0 0.6 {tzero} 0.6 {tzero+edge} {0.6-vin/2} {tpos} {0.6-vi
 * testbench holds, is left out. The swing is the differential output, peak
 * to peak, where the error first reaches 0.1 %, interpolated between levels.
 save v(outp) v(outn) v(sp) v(sn)
-compose levels values 0.05 0.3 0.4 0.45 0.5 0.55 0.6 0.65 0.7
+compose levels values 0.05 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65
 let count = length(levels)
 let outputs = unitvec(2 * count)
 let errors = unitvec(2 * count)
@@ -72,6 +72,7 @@ repeat 2
     let error_pos = abs(gain_pos / small_gain[mode] - 1)
     let error_neg = abs(gain_neg / small_gain[mode] - 1)
     let errors[base + k] = 100 * (error_pos + error_neg + abs(error_pos - error_neg)) / 2
+    * peak to peak as twice the smaller side
     let out_pos = abs(vod_pos - vod_zero)
     let out_neg = abs(vod_neg - vod_zero)
     let outputs[base + k] = out_pos + out_neg - abs(out_pos - out_neg)
@@ -79,6 +80,8 @@ repeat 2
   end
 
   * ---- first level past 0.1 %, interpolated ----
+  * A sweep that never reaches 0.1 % leaves its top level as a lower bound
+  * and prints limited_<mode> = 0.
   let swing[mode] = outputs[base + count - 1]
   let reached[mode] = 0
   let k = count - 1
@@ -105,6 +108,5 @@ let gain_slow = small_gain[1]
 let limited_fast = reached[0]
 let limited_slow = reached[1]
 print swing_fast_v swing_slow_v gain_fast gain_slow limited_fast limited_slow
-
 .endc
 .end
