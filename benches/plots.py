@@ -45,14 +45,6 @@ def save(figure, name):
     plt.close(figure)
 
 
-def time_axis(axis, unit, title):
-    axis.set_xlabel(f"time ({unit})")
-    axis.set_ylabel("V")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8)
-    axis.set_title(title, fontsize=10)
-
-
 # ---- open loop ---------------------------------------------------------------
 
 def open_loop(mode):

@@ -26,7 +26,7 @@ VSN    SN    0     pwl(0 0.6 {tzero} 0.6 {tzero+edge} {0.6-vin/2} {tpos} {0.6-vi
 * testbench holds, is left out. The swing is the differential output, peak
 * to peak, where the error first reaches 0.1 %, interpolated between levels.
 save v(outp) v(outn) v(sp) v(sn)
-compose levels values 0.05 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65
+compose levels values 0.05 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6
 let count = length(levels)
 let outputs = unitvec(2 * count)
 let errors = unitvec(2 * count)
