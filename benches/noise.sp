@@ -67,8 +67,15 @@ foreach mode fast slow
     reset
   end
 
-  * ---- unity-gain frequency, the top of the band ----
+  * ---- operating point ----
+  * At slow_cold the open loop reaches it only through ngspice's transient
+  * fallback, so its output common mode and differential level are printed.
   op
+  let op_cm = 1000 * abs((v(outp) + v(outn)) / 2 - 0.6)
+  let op_vod = 1000 * abs(v(outp) - v(outn))
+  set point = $curplot
+
+  * ---- unity-gain frequency, the top of the band ----
   ac dec 20 1 10g
   let gdb = db(v(outp) - v(outn))
   meas ac ugb_hz when gdb=0
@@ -110,6 +117,8 @@ foreach mode fast slow
   set spot = $curplot
 
   setplot $results
+  let op_cm_{$mode}_mv   = {$point}.op_cm
+  let op_vod_{$mode}_mv  = {$point}.op_vod
   let band_{$mode}_mhz   = {$response}.ugb_hz / 1e6
   let noise_{$mode}_uv   = {$spectra}.total_uv
   let amp_{$mode}_uv     = {$spectra}.amp_uv
@@ -119,9 +128,11 @@ foreach mode fast slow
   let spot_{$mode}_nv    = 1e9 * {$spot}.inoise_spectrum[0]
 end
 
+let op_cm_mv = max(op_cm_fast_mv, op_cm_slow_mv)
+let op_vod_mv = max(op_vod_fast_mv, op_vod_slow_mv)
 let divider_count = $#divider
 let nulling_count = $#nulling
-print divider_count nulling_count band_fast_mhz band_slow_mhz
+print op_cm_mv op_vod_mv divider_count nulling_count band_fast_mhz band_slow_mhz
 print noise_fast_uv amp_fast_uv divider_fast_nv nulling_fast_uv source_fast_uv spot_fast_nv
 print noise_slow_uv amp_slow_uv divider_slow_nv nulling_slow_uv source_slow_uv spot_slow_nv
 .endc

@@ -65,7 +65,11 @@ foreach mode fast slow
     alterparam fast=0
     reset
   end
+
+  * ---- operating point ----
   op
+  let op_cm = 1000 * abs((v(outp) + v(outn)) / 2 - 0.6)
+  set point = $curplot
 
   * ---- differential ----
   alter @vinjp[acmag] = 0.5
@@ -103,12 +107,15 @@ foreach mode fast slow
   alter @vinjn[acmag] = 0
 
   setplot $results
+  let op_cm_{$mode}_mv = {$point}.op_cm
   let psrr_dc_{$mode}_db = {$supply}.psrr_dc
   let psrr_1m_{$mode}_db = {$supply}.psrr_1m
   let cmrr_dc_{$mode}_db = {$common}.cmrr_dc
   let cmrr_1m_{$mode}_db = {$common}.cmrr_1m
 end
 
+let op_cm_mv = max(op_cm_fast_mv, op_cm_slow_mv)
+print op_cm_mv
 print psrr_dc_fast_db psrr_1m_fast_db cmrr_dc_fast_db cmrr_1m_fast_db
 print psrr_dc_slow_db psrr_1m_slow_db cmrr_dc_slow_db cmrr_1m_slow_db
 .endc

@@ -4,6 +4,9 @@
 # ----------------------------------------------------------------------------
 import argparse
 import csv
+import hashlib
+import json
+import os
 import statistics
 import subprocess
 import sys
@@ -95,7 +98,8 @@ def summary(entries):
     figure: the value at the typical corner, or the median of its samples."""
     least = min(entries, key=lambda entry: entry[1])
     greatest = max(entries, key=lambda entry: entry[1])
-    plain = [value for where, value, _, _ in entries if where == "typical"]
+    # a statistic over samples reads "typical, sigma of 30 samples"
+    plain = [value for where, value, _, _ in entries if where == "typical" or where.startswith("typical,")]
     samples = [value for where, value, _, _ in entries if where.startswith("typical sample")]
     if plain:
         typical = f"{plain[0]:.4g}"
@@ -108,13 +112,35 @@ def summary(entries):
 
 # ---- commit -----------------------------------------------------------------
 
-def commit():
+def git(*arguments, text=True):
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=text, check=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
-        raise SheetError(f"git: {error}") from None
-    return head + ("-dirty" if changes.strip() else "")
+        raise SheetError(f"git {' '.join(arguments)}: {error}") from None
+
+
+def commit(report):
+    """HEAD, marked dirty when a tracked file that the run read differs from
+    HEAD's copy. The run's file hashes come from signoff's report.json; without
+    one, the working tree stands in for them."""
+    head = git("rev-parse", "--short", "HEAD").strip()
+    report = Path(report)
+    if not report.is_file():
+        changed = git("status", "--porcelain", "--untracked-files=no").strip()
+        return head + "-dirty" * bool(changed) + " (no report.json, tree at generation)"
+    try:
+        inputs = json.loads(report.read_text())["inputs"]
+    except (ValueError, KeyError, TypeError):
+        raise SheetError(f"{report}: no input hashes") from None
+
+    tracked = set(git("ls-files").split("\n"))
+    for name, digest in inputs.items():
+        path = os.path.normpath(name)
+        if path not in tracked:
+            continue
+        if hashlib.sha256(git("show", f"HEAD:{path}", text=False)).hexdigest() != digest:
+            return head + "-dirty"
+    return head
 
 
 # ---- table ------------------------------------------------------------------
@@ -152,7 +178,8 @@ def main(argv=None):
     try:
         values = read_values(ROOT / arguments.values)
         rows = read_rows(ROOT / arguments.config)
-        sys.stdout.write(table(values, rows, commit(), arguments.values))
+        revision = commit((ROOT / arguments.values).parent.parent / "report.json")
+        sys.stdout.write(table(values, rows, revision, arguments.values))
     except SheetError as error:
         print(f"sheet: {error}", file=sys.stderr)
         return 1

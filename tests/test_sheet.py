@@ -73,3 +73,21 @@ def test_unknown_row():
 def test_main_fails_clearly(capsys):
     assert sheet.main(["--values", str(CASES / "sheet_absent.csv")]) == 1
     assert "sheet: " in capsys.readouterr().err
+
+
+def test_commit_of_the_run(tmp_path):
+    # README.md as committed reads clean, any other hash marks the run dirty
+    committed = sheet.git("show", "HEAD:README.md", text=False)
+    head = sheet.git("rev-parse", "--short", "HEAD").strip()
+    report = tmp_path / "report.json"
+    report.write_text('{"inputs": {"benches/../README.md": "%s"}}' % sheet.hashlib.sha256(committed).hexdigest())
+    assert sheet.commit(report) == head
+    report.write_text('{"inputs": {"README.md": "%s"}}' % ("0" * 64))
+    assert sheet.commit(report) == head + "-dirty"
+
+
+def test_garbled_report(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text("{")
+    with pytest.raises(sheet.SheetError, match="no input hashes"):
+        sheet.commit(report)
