@@ -4,7 +4,8 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff pending clean stage
+.PHONY: all stage test signoff pending check clean gds layout-png model \
+        ctrl ctrl-flow ctrl-netlist design size size-adopt crossings plots sheet
 
 all: model gds ctrl-netlist
 
@@ -30,23 +31,17 @@ check: test signoff
 clean:
 	rm -rf build
 
-# drawn core, from the kit's PCells and the sizes file
-.PHONY: gds
-
-# always redrawn: it takes a second, and a patched copy must never keep a
-# GDS that looks newer than its script
+# drawn core, from the kit's PCells and the sizes file. It is always
+# redrawn: it takes a second, and a patched copy must never keep a GDS
+# that looks newer than its script.
 gds:
 	$(PYTHON) layout/pigota_core.py build/gds/pigota_core.gds
 
 # picture of the drawn core for the datasheet
-.PHONY: layout-png
-
 layout-png:
 	$(PYTHON) layout/pigota_core.py build/gds/pigota_core.gds --png doc/img/pigota_core.png
 
 # Verilog-A model for the model testbench
-.PHONY: model
-
 model: build/model/pigota.osdi
 
 build/model/pigota.osdi: model/pigota.va
@@ -54,8 +49,6 @@ build/model/pigota.osdi: model/pigota.va
 	openvaf model/pigota.va -o $@
 
 # mode controller: logic bench, then stock flow
-.PHONY: ctrl ctrl-flow
-
 ctrl:
 	$(PYTHON) tests/ctrl/run_sim.py
 
@@ -64,14 +57,10 @@ ctrl-flow:
 
 # gate netlist of the controller for the stage testbenches: SPICE on the
 # kit's cells, and an Icarus image of the same netlist for d_cosim
-.PHONY: ctrl-netlist
-
 ctrl-netlist:
 	$(PYTHON) flow/ctrl/gates.py build/ctrl
 
-
 # design runs at slow_hot: gm/gds, node-X capacitance, EA diode current
-.PHONY: design
 DESIGN_LOGS := build/design_op/spec/design_op/slow_hot/run.log build/design_cmi/spec/design_cmi/slow_hot/run.log
 
 design:
@@ -83,8 +72,6 @@ design:
 # sizing loop at slow_hot and fast_cold: history to sizing/history.csv, the
 # sizes of a point in band to build/sizing; size-adopt copies them into
 # spice/, after which the core is redrawn and both configurations are run
-.PHONY: size size-adopt
-
 size:
 	$(PYTHON) -m sizing.size
 
@@ -93,14 +80,10 @@ size-adopt:
 	$(MAKE) --no-print-directory gds
 
 # shortest benches at the crossings of the ranges, outside CI
-.PHONY: crossings
-
 crossings:
 	$(PYTHON) benches/crossings.py
 
 # datasheet plots from fresh runs on the extracted core (needs matplotlib in build/venv)
-.PHONY: plots sheet
-
 plots: all
 	build/venv/bin/python -m pip install -q --disable-pip-version-check matplotlib
 	build/venv/bin/python benches/plots.py
