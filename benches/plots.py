@@ -26,14 +26,18 @@ WRITE = "set wr_singlescale\nset wr_vecnames\n"
 WORST = "slow_hot"
 
 
-def waveforms(bench, corner, files):
+def waveforms(bench, corner, files, saves=()):
     """Runs the bench at the corner and writes each file of files, a map of
     file name to the plot that holds its vectors and their names; returns
-    each file's columns by name."""
+    each file's columns by name. saves adds nodes to the deck's save line."""
     folder = signoff_deck(bench, corner, OUT / f"{bench}_{corner}")
     deck = (folder / "run.sp").read_text()
     if deck.count(".endc") != 1:
         raise RuntimeError(f"{folder}/run.sp: expected one .endc")
+    if saves:
+        if deck.count("\nsave ") != 1:
+            raise RuntimeError(f"{folder}/run.sp: expected one save line")
+        deck = deck.replace("\nsave ", f"\nsave {' '.join(saves)} ")
     writes = [f"setplot {plot}\nwrdata {name} {' '.join(vectors)}" for name, (plot, vectors) in files.items()]
     rerun(folder, "plot", deck.replace(".endc", WRITE + "\n".join(writes) + "\n.endc"))
     return {name: read_columns(folder / name, vectors, scale=True) for name, (_, vectors) in files.items()}
@@ -115,11 +119,36 @@ def start_up():
     save(figure, "startup_unity")
 
 
+def mode_change():
+    # the second pair of changes steps MODE 2 ns after a rising clock edge
+    vectors = ["v(mode)", "vod", "v(bf)", "v(cs)", "v(ready)"]
+    columns = waveforms("modechange", "typical", {"change.dat": ("tran1", vectors)},
+                        saves=["v(mode)"])["change.dat"]
+    time = columns["scale"] * 1e6
+    shown = (time > 11.4) & (time < 13.3)
+    figure, (output, controls) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5),
+                                              gridspec_kw={"height_ratios": [1.3, 1]})
+    output.plot(time[shown], columns["vod"][shown])
+    output.set_ylabel("Vod (V)")
+    for offset, (name, label) in enumerate((("v(mode)", "MODE"), ("v(bf)", "BIAS_FAST"),
+                                            ("v(cs)", "CC_SLOW"), ("v(ready)", "READY"))):
+        controls.plot(time[shown], columns[name][shown] / 1.2 + 1.5 * (3 - offset), label=label)
+    controls.set_yticks([1.5 * (3 - offset) + 0.5 for offset in range(4)])
+    controls.set_yticklabels(["MODE", "BIAS_FAST", "CC_SLOW", "READY"], fontsize=8)
+    controls.set_xlabel("time (us)")
+    for axis in (output, controls):
+        axis.grid(True, linewidth=0.3)
+    figure.suptitle("Mode change to slow and back, 0.5 V held at the output, typical, extracted core",
+                    fontsize=9)
+    save(figure, "mode_change")
+
+
 PLOTS = {
     "open_loop_fast": open_loop_fast,
     "open_loop_slow": open_loop_slow,
     "settle_fast":    settling,
     "startup_unity":  start_up,
+    "mode_change":    mode_change,
 }
 
 
