@@ -7,7 +7,8 @@ table below holds each finding with its failing case, severity, fix and the
 testbench or run that covers it. Findings raised while the design was built
 (D), those of a second reading of the plan (S), those of the review of the
 changed plan (C), and those of the review of the layout plan and of the
-first cut run as a new user would (R6 to R14) are added at the end.
+first cut run as a new user would (R6 to R14), and those of the review of
+the changed sequencer with its gates in the stage (Q) are added at the end.
 
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | Ref  | Failing case                               | Severity | Fix or reason for none                      | Covered by                               |
@@ -102,6 +103,20 @@ first cut run as a new user would (R6 to R14) are added at the end.
 |      | fails function_typical                     |          | which leave at the top; 0.000 fF net        |                                          |
 |      |                                            |          | coupling extracted                          |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| R8   | With the sequencer in the stage, READY     | medium   | Recovery timed from MODE at two clock       | modechange with the controller's gate    |
+|      | rose 12 to 13 clocks (600 to 650 ns) after |          | phases; overlap cut to 2 clocks, READY 1    | netlist at every corner, extracted; rows |
+|      | MODE, and the change to slow took 536 to   |          | clock after CC_SLOW falls and 5 after       | ready_after_settling, recover_to_fast,   |
+|      | 549 ns from MODE at the ss corners with 4  |          | BIAS_FAST falls, from the recovery after    | recover_to_slow                          |
+|      | clocks of overlap                          |          | the last step; MODE to 0.1 % within 439 ns  |                                          |
+|      |                                            |          | to slow and 259 ns to fast, READY 40 ns or  |                                          |
+|      |                                            |          | more after settling                         |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| R9   | The controller's gate netlist as           | medium   | The same gate-level netlist runs in Icarus  | function, function_offset and modechange |
+|      | transistors (69 kit cells) made one        |          | through d_cosim (40 to 48 s a function      | at every corner; rows                    |
+|      | function run at slow_cold take 354 s, past |          | run); one transient a deck, offset cases in | function_ctrl_rails,                     |
+|      | 5 minutes                                  |          | function_offset; reset held low through the | function_offset_ctrl_rails,              |
+|      |                                            |          | operating point and the first clock         | modechange_ctrl_rails                    |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | R10  | The fs and sf crossings at 1.08 V and -20  | medium   | make crossings runs fs and sf at            | make crossings, doc/crossings.md,        |
 |      | C were never run, and no crossing bench    |          | slow_cold's supply and temperature, with    | extracted                                |
 |      | reported the gain at full swing            |          | function and settle_fast among its benches  |                                          |
@@ -122,4 +137,32 @@ first cut run as a new user would (R6 to R14) are added at the end.
 |      | schematic no longer reaches the simulated  |          | pigota_bias (power_slow); the Cc fault in   | layout_amp_taps                          |
 |      | netlist, so a circuit fault there is not   |          | the sizes file and the layout fault redraw  |                                          |
 |      | caught                                     |          | the GDS with build = make gds               |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| Q1   | RST_N had no synchroniser: a release       | medium   | Two-flop reset synchroniser inside          | ctrl_sim (reference model with the       |
+|      | inside the flip-flops' recovery window     |          | pigota_ctrl: taken at once, released on a   | synchroniser, 0 outputs at (0,0)),       |
+|      | could leave a recoded state register, and  |          | clock edge; the controls stay state bits of | ctrl_reset, ctrl_flow                    |
+|      | the controls with it, in the undriven      |          | their own; rst_n false path in the flow     |                                          |
+|      | (0,0) state, which neither Icarus nor      |          |                                             |                                          |
+|      | d_cosim shows                              |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| Q2   | The counts are in clocks, so a clock above | low      | Clock stated as 20 MHz nominal and at most  | Datasheet section 2; modechange at 20    |
+|      | about 26 MHz raises READY before the       |          | 25 MHz in the datasheet's pin table         | MHz                                      |
+|      | output has settled after BIAS_FAST falls   |          |                                             |                                          |
+|      | (190 ns at the ss corners)                 |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| Q3   | MODE stepped 2 ns after an edge misses the | low      | None in the circuit: settling, which the    | modechange at every corner, rows         |
+|      | worst phase by 2 ns: READY to slow can     |          | recovery row judges, stays within 441 ns at | recover_to_slow and ready_after_settling |
+|      | come 500.3 ns after MODE, against the      |          | the worst phase; the datasheet gives READY  |                                          |
+|      | plan's aim of 500 ns                       |          | as 450 to 500 ns after MODE                 |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| Q4   | The power figures leave out the            | low      | Stated in the datasheet as an estimate      | power at typical (amplifier and bias     |
+|      | controller, whose gates draw no current    |          | beside the power rows; the slow-mode row    | only)                                    |
+|      | through d_cosim; about 6 to 10 uW at 20    |          | keeps about 20 uW of room                   |                                          |
+|      | MHz by estimate                            |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| Q5   | READY stays high for up to 3 clocks after  | low      | Stated in the datasheet: READY is valid     | ctrl_sim random requests against the     |
+|      | a MODE edge, until the synchroniser passes |          | from 3 clocks after a MODE edge             | reference model                          |
+|      | the request on, and a request just before  |          |                                             |                                          |
+|      | the end of the start-up count gives a one- |          |                                             |                                          |
+|      | clock READY pulse                          |          |                                             |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+

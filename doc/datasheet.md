@@ -37,17 +37,18 @@ The analog top cell `pigota` has the pins below, in netlist order.
 | CC_SLOW | input | 1 connects Cc_extra |
 
 The mode controller `pigota_ctrl` drives BIAS_FAST and CC_SLOW. Its pins
-are listed below. Its delays are counts of clk, so a clock faster than
-20 MHz raises READY before the output has settled. rst_n must be held low
-by a supply monitor until VDD reaches 1.08 V and asserted again on any dip
-below it, because the controller's flip-flops keep READY high through a
-brown-out.
+are listed below. Its delays are counts of clk. At the slow corners the
+output settles 190 ns after BIAS_FAST falls, and READY follows 5 clocks
+later, so a clock faster than about 26 MHz raises READY before the output
+has settled. rst_n must be held low by a supply monitor until VDD reaches
+1.08 V and asserted again on any dip below it, because the controller's
+flip-flops keep READY high through a brown-out.
 
 | Pin | Direction | Description |
 |---|---|---|
-| clk | input | 20 MHz at most, timing closed at 10 ns |
-| rst_n | input | Asynchronous reset, active low, from a supply monitor |
-| mode | input | 1 requests fast mode, synchronised inside |
+| clk | input | 20 MHz nominal, at most 25 MHz, timing closed at 10 ns |
+| rst_n | input | Asynchronous reset, active low, from a supply monitor, released through two flip-flops |
+| mode | input | 1 requests fast mode, through a two-flip-flop synchroniser |
 | bias_fast, cc_slow | output | To the analog top |
 | ready | output | 1 when the output can be sampled |
 
@@ -64,18 +65,36 @@ The two controls give four states, of which the controller uses three.
 | 1 | 1 | Transition, fast currents with the large Cc, stable |
 | 0 | 0 | Never driven |
 
-To enter fast mode BIAS_FAST rises first and CC_SLOW falls 4 clocks later.
-To enter slow mode CC_SLOW rises first and BIAS_FAST falls 4 clocks later.
-READY falls with a request and rises 6 clocks after the last step.
+MODE passes two synchroniser flip-flops, so the controller acts on the
+second or third rising clock edge after a MODE edge. To enter fast mode
+BIAS_FAST rises first and CC_SLOW falls 2 clocks later. To enter slow mode
+CC_SLOW rises first and BIAS_FAST falls 2 clocks later. READY falls on the
+first step and rises 1 clock after CC_SLOW falls (fast) or 5 clocks after
+BIAS_FAST falls (slow). These counts come from the recovery measured after
+the last step in the gain-of-2 stage (section 4.3), at most 8 ns after
+CC_SLOW falls and 190 ns after BIAS_FAST falls, with about a clock to
+spare. READY therefore rises 250 to 300 ns after MODE for fast mode and 450
+to 500 ns after MODE for slow mode. It stays high for up to 3 clocks after
+a MODE edge, until the synchroniser passes the request on, so a sample
+taken then belongs to the old mode.
+
+![Mode change to slow and back](img/mode_change.png)
+
+The plot above shows a change to slow mode and back, with MODE stepped 2 ns
+after a rising clock edge (modechange at typical, extracted core, `make
+plots`). The output dips when Cc_extra is switched in and recovers on the
+fast currents before BIAS_FAST falls.
 
 ### 3.2 Reset and READY
 
-Reset puts the controls in slow mode at once, without the 4-clock overlap,
-and clears READY. When reset is released a start-up count of 160 clocks
-(8 µs at 20 MHz) begins, which covers the 5 µs start-up limit and 500 ns of
-slow-mode recovery. READY rises at the end of the count without any
-request. A mode request made during the count is carried out at once, and
-READY then waits for both the count and the sequence.
+rst_n puts the controls in slow mode at once, without the overlap, and
+clears READY. Its release passes two flip-flops, so that no flip-flop
+leaves reset inside its recovery window, and a start-up count of 160 clocks
+(8 µs at 20 MHz) then begins, which covers the 5 µs start-up limit and the
+slow-mode recovery. READY rises at the end of the count, 162 clocks after
+the release, without any request. A mode request made during the count is
+carried out at once, and READY then waits for both the count and the
+sequence.
 
 ### 3.3 Start-up
 
@@ -321,17 +340,33 @@ is not relied on for this.
 
 ## 7. Sizing
 
-The pair, Cc_fast and M6 come from sizing/size.py, which applies the Miller
-relations with the node-X capacitance and then retargets unity-gain
-bandwidth, slew rate and phase margin with monomial interpolants fitted to
-every earlier ngspice result, after Kuo, Chen and Parng, "An Automatic
-Synthesizer for CMOS Operational Amplifiers", sections 4 and 5. Its second
-evaluation met the targets (90 MHz, 85 V/µs, 60°) at the typical corner
-with 117.5 MHz, 90.7 V/µs and 88.0° (schematic, sizing/history.csv). The
-pair is held at six fingers (headroom and offset) and the Cc_fast unit at
-12 µm (the reset-phase margins with the wire loads of the layout), so the
-bandwidth lands above its target. The other sizes are fixed in the script
-with their reasons.
+sizing/size.py sizes the stage-1 tail, the stage-2 sinks, the Cc_fast unit,
+M6 and the nulling resistor. It applies the Miller relations with the
+node-X capacitance and the nulling resistor's zero and pole, and then
+retargets unity-gain bandwidth, slew rate and phase margin with monomial
+interpolants fitted to every earlier ngspice result, after Kuo, Chen and
+Parng, "An Automatic Synthesizer for CMOS Operational Amplifiers", sections
+4 and 5. Each evaluation runs the open-loop, slew and reset-phase benches
+at slow_hot and fast_cold on the schematic, and the worst corner of each
+figure is picked in the script (UGB and slew rate at slow_hot, phase margin
+at fast_cold). The goals are set for the extracted core (65 MHz, 65 V/µs
+and 60° in fast mode, 7.5 MHz in slow mode) and divided by the ratio of
+extracted to schematic figures of section 4.2. A point ends the loop only
+when every figure lies within 10 % above its target, because margin beyond
+that band is paid for in power, and when the slow-mode, reset-phase and
+gain floors hold as well.
+
+The run in sizing/history.csv (`make size`, seed 1, 33 s) reached the band
+at its 16th evaluation, after five fitted steps: 65.3 MHz, 70.5 V/µs and
+64.2° with 14 tail and 19 sink fingers, 12 M6 fingers, a 12.3 µm Cc unit
+and a 2.3 µm Rz (schematic). It draws 0.978 mW in fast mode and 0.163 mW in
+slow mode at typical, above the aims of 0.8 and 0.15 mW, and its fast
+reset-phase margin sits on its floor (55.1° on the schematic). Points at
+0.75 mW met the UGB goal but left the reset-phase margins at 46.6° to 52.9°.
+The loop's point was therefore not adopted, and the drawn sizes (14 tail
+and 23 sink fingers, 16 M6 fingers, a 12 µm Cc unit, a 7 µm Rz) stay, with
+the figures of section 4 (failure note 18). `make size-adopt` copies a
+point in band into spice/pigota_sizes.spice and redraws the core.
 
 ## 8. Crossings
 
