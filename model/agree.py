@@ -163,15 +163,22 @@ def settle(work, name, mode, dut):
 # Mode sweep of the model
 # ----------------------------------------------------------------------------
 
-def sweep_misses(points, fast, slow):
+def sweep_misses(points):
     """Steps of the mode sweep at which a fitted parameter leaves the span
-    between the slow and fast fits or turns back against the sweep's
-    direction, each beyond SWEEP_TOLERANCE. points holds (mode, parameters)
-    in sweep order."""
+    between its values at the sweep's slow and fast ends, or turns back
+    against the sweep's direction, each beyond SWEEP_TOLERANCE. points holds
+    (mode, parameters) in sweep order, from mode 0 to 1 and back.
+
+    The span is taken from the sweep's own ends, not from the fitted sets,
+    because a pole far above the unity-gain frequency is fitted at its
+    ceiling there, and the model's output pole joins it in the refit."""
+    ends = {mode: parameters for mode, parameters in points if mode in (0, 1)}
+    if set(ends) != {0, 1}:
+        raise fit.FitError("mode sweep: no run at one of the modes 0 and 1")
     misses = []
     for name in SWEPT:
-        low, high = sorted((slow[name], fast[name]))
-        rising = fast[name] >= slow[name]
+        low, high = sorted((ends[0][name], ends[1][name]))
+        rising = ends[1][name] >= ends[0][name]
         for index, (mode, parameters) in enumerate(points):
             value = parameters[name]
             if value < low * (1 - SWEEP_TOLERANCE) or value > high * (1 + SWEEP_TOLERANCE):
@@ -184,6 +191,14 @@ def sweep_misses(points, fast, slow):
                 misses.append(f"{name} from mode {previous_mode:g} to {mode:g}: "
                               f"{previous[name]:.4g} to {value:.4g}")
     return misses
+
+
+def end_deviation(points, fast, slow):
+    """Largest relative difference, in %, of gain, fp1 and slew rate at the
+    sweep's ends from the fitted sets that the card holds."""
+    ends = {mode: parameters for mode, parameters in points if mode in (0, 1)}
+    return 100 * max(abs(ends[mode][name] / fitted[name] - 1)
+                     for mode, fitted in ((0, slow), (1, fast)) for name in ("gain", "fp1", "slew"))
 
 
 def mode_sweep(work, card):
@@ -217,7 +232,8 @@ def main():
         error_slow = fit.settle_error_pct(model_slow["settle_ns"], transistor_slow["settle_ns"])
 
         points = mode_sweep(work, card)
-        misses = sweep_misses(points, fast, slow)
+        misses = sweep_misses(points)
+        deviation = end_deviation(points, fast, slow)
     except (LogError, fit.FitError) as problem:
         fail(str(problem))
     for miss in misses:
@@ -234,6 +250,7 @@ def main():
         "model_slow_settle_ns":       model_slow["settle_ns"],
         "sweep_steps":                len(points),
         "sweep_misses":               len(misses),
+        "sweep_end_dev_pct":          deviation,
     }
     for mode, parameters in (("fast", fast), ("slow", slow)):
         prefix = "fit_" if mode == "fast" else "fit_slow_"

@@ -239,7 +239,7 @@ def sweep(shares):
 
 
 def test_geometric_blend_up_and_back_is_monotonic():
-    assert agree.sweep_misses(sweep(agree.SWEEP), FAST, SLOW) == []
+    assert agree.sweep_misses(sweep(agree.SWEEP)) == []
 
 
 def test_turn_back_is_caught_in_both_directions():
@@ -247,17 +247,29 @@ def test_turn_back_is_caught_in_both_directions():
     up = points[4][1]
     # the gain falls from slow to fast, so a step back up is a miss
     points[4] = (points[4][0], dict(up, gain=points[2][1]["gain"]))
-    misses = agree.sweep_misses(points, FAST, SLOW)
+    misses = agree.sweep_misses(points)
     assert any(miss.startswith("gain from mode 0.3 to 0.4") for miss in misses)
 
     points = sweep(agree.SWEEP)
     points[15] = (points[15][0], dict(points[15][1], slew=points[13][1]["slew"]))
-    misses = agree.sweep_misses(points, FAST, SLOW)
+    misses = agree.sweep_misses(points)
     assert any(miss.startswith("slew from mode 0.6 to 0.5") for miss in misses)
 
 
-def test_value_beyond_the_fitted_sets_is_caught():
+def test_value_beyond_the_ends_is_caught():
     points = sweep(agree.SWEEP)
-    points[10] = (points[10][0], dict(points[10][1], fp2=2 * FAST["fp2"]))
-    misses = agree.sweep_misses(points, FAST, SLOW)
-    assert any(miss.startswith("fp2 at mode 1:") for miss in misses)
+    points[5] = (points[5][0], dict(points[5][1], fp2=2 * FAST["fp2"]))
+    misses = agree.sweep_misses(points)
+    assert any(miss.startswith("fp2 at mode 0.5:") for miss in misses)
+
+
+def test_sweep_without_an_end_fails():
+    with pytest.raises(fit.FitError, match="modes 0 and 1"):
+        agree.sweep_misses(sweep([0.1, 0.5, 0.9]))
+
+
+def test_end_deviation_in_both_directions():
+    points = sweep(agree.SWEEP)
+    assert agree.end_deviation(points, FAST, SLOW) == pytest.approx(0.0, abs=1e-9)
+    assert agree.end_deviation(points, dict(FAST, slew=FAST["slew"] / 1.1), SLOW) == pytest.approx(10.0)
+    assert agree.end_deviation(points, FAST, dict(SLOW, gain=SLOW["gain"] * 2)) == pytest.approx(50.0)
