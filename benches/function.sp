@@ -1,4 +1,7 @@
 * pigota gain-of-2 stage at full swing in both modes, modes set by pigota_ctrl
+* ----------------------------------------------------------------------------
+* function.sp  Gain-of-2 stage, both modes, driven by pigota_ctrl
+* ----------------------------------------------------------------------------
 .include stage.inc
 
 .param edge=0.5n tclk=50n

@@ -1,4 +1,7 @@
 * pigota gain-of-2 stage at full swing with an input offset of either sign
+* ----------------------------------------------------------------------------
+* function_offset.sp  Gain-of-2 stage with input offset of either sign
+* ----------------------------------------------------------------------------
 .include stage.inc
 
 .param edge=0.5n tclk=50n

@@ -1,4 +1,7 @@
 * pigota mode changes through pigota_ctrl with 0.5 V held at the output
+* ----------------------------------------------------------------------------
+* modechange.sp  Mode changes and reset pulse through pigota_ctrl
+* ----------------------------------------------------------------------------
 .include stage.inc
 
 .param edge=0.5n tclk=50n vin=0.25

@@ -1,4 +1,7 @@
 * pigota start-up in unity feedback from a slow supply ramp
+* ----------------------------------------------------------------------------
+* startup_unity.sp  Start-up in unity feedback from a slow ramp
+* ----------------------------------------------------------------------------
 .include ../spice/pigota.spice
 
 .param fast=1 tramp=10u
