@@ -88,6 +88,6 @@ plots: all
 	build/venv/bin/python -m pip install -q --disable-pip-version-check matplotlib
 	build/venv/bin/python benches/plots.py
 
-# datasheet table from the last whole run's values.csv
+# datasheet table of section 4 from the last whole run's values.csv
 sheet:
-	$(PYTHON) benches/sheet.py
+	$(PYTHON) benches/sheet.py --into doc/datasheet.md

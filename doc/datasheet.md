@@ -112,55 +112,46 @@ section 4 include this.
 
 ## 4. Electrical characteristics
 
-The table gives every row of the specification. The worst value is taken
-over the corners typical (tt, 1.2 V, 27 °C), slow_hot (ss, 1.08 V, 85 °C,
-wcs passives), slow_cold (ss, 1.08 V, −20 °C, wcs) and fast_cold (ff,
-1.32 V, −20 °C, bcs). All figures are extracted, except that the model row
-compares the behavioural model of section 9 with the extracted core.
+### 4.1 Rows over the corners
 
-| Parameter | Testbench | Limit | Typical | Worst (corner) |
-|---|---|---|---|---|
-| Unity-gain bandwidth, fast | ac_fast | ≥ 50 MHz | 116.9 MHz | 81.8 MHz (slow_hot) |
-| Unity-gain bandwidth, slow | ac_slow | ≥ 6 MHz | 13.0 MHz | 9.71 MHz (slow_hot) |
-| Phase margin, fast | ac_fast | ≥ 55° | 87.4° | 85.0° (fast_cold) |
-| Phase margin, slow | ac_slow | ≥ 55° | 75.1° | 71.6° (fast_cold) |
-| CM-loop phase margin, fast | cmloop_fast | ≥ 45° | 79.4° | 77.3° (fast_cold) |
-| CM-loop phase margin, slow | cmloop_slow | ≥ 45° | 72.9° | 69.6° (fast_cold) |
-| DC gain, fast | ac_fast | ≥ 60 dB | 72.4 dB | 65.1 dB (slow_hot) |
-| DC gain, slow | ac_slow | ≥ 60 dB | 75.3 dB | 70.4 dB (slow_hot) |
-| Settling to 0.1 %, fast, gain of 2 | settle_fast | ≤ 120 ns | 46.8 ns | 62.2 ns (slow_hot) |
-| Supply power, fast, IREF included | power | ≤ 1.3 mW | 1.107 mW | typical only |
-| Supply power, slow, IREF included | power | ≤ 0.2 mW | 0.180 mW | typical only |
-| Gain error at ±0.25 V in, both modes | function | ≤ 0.5 % typical, ≤ 1 % | 0.085 % | 0.231 % (slow_hot) |
-| Start-up from a 1 µs ramp, gain-of-2 stage | startup | ≤ 5 µs | 1.02 µs | 1.10 µs (slow_hot) |
-| Model against transistors, fast-mode settling | model | ≤ 15 % | 3.9 % | 6.0 % (slow_cold) |
-| Offset sigma, 30 samples (stretch) | offset | ≤ 3 mV | 2.27 mV | typical only |
-| Recovery to 0.1 %, slow to fast (stretch) | modechange | ≤ 500 ns | 206 ns | 208 ns (slow_hot) |
-| Recovery to 0.1 %, fast to slow (stretch) | modechange | ≤ 500 ns | 338 ns | 400 ns (slow_cold) |
+The table below gives every row of signoff/pigota.toml, the specification's
+rows first and then the project's own, with the least, typical and greatest
+value over the corners and the corner of each extreme. The corners are
+typical (tt, 1.2 V, 27 °C), slow_hot (ss, 1.08 V, 85 °C, wcs passives),
+slow_cold (ss, 1.08 V, −20 °C, wcs) and fast_cold (ff, 1.32 V, −20 °C,
+bcs). Rows with samples give each sample's corner and number, and their
+typical figure is the median of the typical corner's samples. "Extracted"
+means the drawn core from Magic's netlist with wire capacitance, with the
+bias block on its schematic (signoff's own report calls these runs
+schematic, because the bias block has no layout). The stretch rows gate
+nothing. The table is written by `make sheet` from the values of the whole
+run named in its first line.
 
-The project adds rows of its own, shown below with the same corners. The
-reset-phase rows measure the loops with each input joined to its opposite
-output, and the offset rows repeat the stage with 5.6 mV (3 sigma) of input
-offset of either sign. The mismatch rows use fixed seeds, one run a sample.
-The drift rows hold the operating point of the AC benches, which ngspice
-reaches at slow_cold only through its transient fallback, against a 2 µs
-transient started from it.
+<!-- sheet: begin -->
+<!-- sheet: end -->
 
-| Parameter | Testbench | Limit | Typical | Worst (corner) |
-|---|---|---|---|---|
-| Phase margin in reset, fast | ac_reset_fast | ≥ 55° | 77.9° | 73.2° (slow_hot) |
-| Phase margin in reset, slow | ac_reset_slow | ≥ 55° | 69.5° | 67.4° (fast_cold) |
-| CM-loop phase margin in reset, fast | cmloop_fast | ≥ 45° | 62.6° | 60.3° (fast_cold) |
-| CM-loop phase margin in reset, slow | cmloop_slow | ≥ 45° | 62.5° | 59.7° (fast_cold) |
-| Gain error with 5.6 mV offset | function | ≤ 1 % | 0.085 % | 0.242 % (slow_hot) |
-| Settling with 5.6 mV offset | settle_offset | ≤ 120 ns | 47.0 ns | 62.3 ns (slow_hot) |
-| Start-up in unity feedback, 10 µs ramp, from the ramp's start | startup_unity | ≤ 15 µs | 9.84 µs | 9.94 µs (fast_cold) |
-| Settling of the model with its fitted parameters | model | ≤ 120 ns | 45.0 ns | 60.0 ns (slow_hot) |
-| Offset sigma, 30 samples each | offset | ≤ 3 mV | 2.27 mV | 2.27 mV (slow_hot) |
-| Output CM error in unity feedback, 10 samples | offset | ≤ 30 mV | | 17.0 mV (slow_hot, sample 1) |
-| Settling to 0.1 %, fast, 10 samples | settle_fast | ≤ 120 ns | | 63.5 ns (slow_hot, sample 10) |
-| Operating-point drift, AC and CM benches | ac_fast, ac_slow, cmloop_fast, cmloop_slow | ≤ 1 mV | | 0.00005 mV |
-| N+ to ptap1, largest distance (LU.b) | rules | ≤ 20 µm | 7.96 µm | drawn GDS |
+Power is specified at the typical corner only. It covers the amplifier,
+the bias block and IREF. The controller draws no current in the
+testbenches, where its gates run in Icarus (section 4.3). Its own supply at
+20 MHz is 6 to 10 µW by estimate (about 19 flip-flops at 20 fJ a cycle with
+the clock buffers), not simulated, which leaves the slow-mode row about
+10 µW of room.
+
+The noise rows are estimates from .noise of the open loop with one kit
+rppd in series with each input, integrated from 1 kHz to each corner's
+unity-gain frequency, because ngspice has no periodic noise analysis and
+its devices make no noise in transient. The floors on the divider's and the
+source resistors' contributions show that the rhigh and rppd noise models
+are in the run. PSRR and CMRR are the differential gain over the gain from
+VDD and from the input common mode to the differential output, taken with
+the stage in reset at 10 Hz and at 1 MHz. A circuit without mismatch rejects
+both exactly, so these rows are judged on 10 mismatch samples at each
+corner. The output swing is the largest differential output, peak to peak,
+at which the gain of the gain-of-2 stage stays within 0.1 % of its
+small-signal value. startup_unity_after reads zero because the outputs are
+inside their 10 mV bands before the 10 µs ramp ends.
+
+### 4.2 Schematic against extracted
 
 The extracted core and the schematic with the estimated loads at the wire
 budgets are compared below at the worst corner of each row. The schematic
@@ -196,14 +187,48 @@ at slow_hot sat 17.0 mV from 0.6 V. Settling and start-up include the slew
 of the 1 V output step at a differential slew rate of about 90 V/µs at the
 typical corner (the model bench's open-loop step).
 
-The typical curves below come from `make plots`, which reruns the
-testbenches on the extracted core.
+### 4.3 Mode changes with the controller
 
-![Open-loop response](img/open_loop.png)
+The function, function_offset and modechange testbenches run pigota_ctrl's
+gate netlist, synthesised by Yosys on the kit's standard cells (71 cells,
+`make ctrl-netlist`), in Icarus through ngspice's d_cosim. The same netlist
+as transistors took 354 s for one function run at slow_cold, against 39 s
+through d_cosim. CLK (20 MHz, 0.5 ns edges), RST_N and MODE reach the
+controller through kit rppd resistors and adc_bridge thresholds at VDD/2,
+and its outputs drive the controls through dac_bridges with 0.2 ns edges
+and the stage's kit resistors. A 0.3 ns delay stands for the flip-flops'
+clock-to-output time, which the kit's cell models leave out. Reset is held
+low through the operating point and the first clock, and own rows hold
+the controls within 10 mV of their rails in the operating point and in
+each measured interval.
+
+modechange holds 0.5 V at the output of the gain-of-2 stage and steps MODE
+2 ns before and 2 ns after a rising clock edge, to slow mode and back, and
+pulses RST_N in fast mode. Its times, measured from the MODE edge (from the
+RST_N release for the pulse), are given below (extracted, same run as
+section 4.1).
+
+<!-- modechange: begin -->
+<!-- modechange: end -->
+
+### 4.4 Curves
+
+The curves below come from `make plots`, which reruns the testbenches on
+the extracted core.
+
+![Open-loop response, fast mode](img/open_loop_fast.png)
+
+![Open-loop response, slow mode](img/open_loop_slow.png)
 
 ![Fast-mode settling](img/settle_fast.png)
 
 ![Start-up in unity feedback](img/startup_unity.png)
+
+In the typical start-up plot, fast mode shows a common-mode oscillation of
+about 0.19 V peak to peak on both outputs while VDD passes 0.3 to 0.7 V,
+below the operating range. It dies out before the ramp ends and was not
+seen in slow mode. Its cause was not investigated, and only the typical
+corner was plotted.
 
 ## 5. Application
 

@@ -279,3 +279,29 @@ Outcome: the drawn sizes stay (1.107 mW and 0.180 mW, worst extracted UGB
 signoff, because its reset-phase margin leaves no room for the crossings.
 A test redraw with 12 tail and 13 sink fingers showed that the layout
 script draws the new cards (signoff/pigota_core.toml: DRC 0, LVS match).
+
+## 19. The controller's gates in the stage
+
+These slips were met while the function and mode-change testbenches were
+moved onto pigota_ctrl's gate netlist.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| One function run at slow_cold took 354 s with the gate netlist as transistors | About 700 MOS devices and short steps at every clock edge | The same netlist runs in Icarus through d_cosim, 39 to 48 s a run |
+| CC_SLOW at 0 V in the operating point, a state never driven | d_cosim holds its outputs at 0 until Icarus first runs | The wrapper inverts cc_slow and an inverting dac_bridge restores it, so the operating point sees the reset state |
+| Controls frozen in a second transient after `reset` | d_cosim's Icarus run cannot be started again in the same ngspice process | One transient a deck; the offset cases step VOS inside a stage-reset phase of their own deck |
+| Bits of the output vector swapped | d_cosim maps the first element of a SPICE vector to the most significant bit of the Verilog port | The wrapper concatenates in SPICE order |
+| The change to slow mode took 536 and 549 ns from MODE at slow_hot and slow_cold | Two synchroniser clocks and four of overlap before BIAS_FAST fell, then 190 to 200 ns of recovery | Overlap cut to two clocks: 429 and 439 ns, READY 40 ns or more after settling |
+| A reset release could leave a recoded state register in (0,0), which no simulation here shows | RST_N went straight to every flip-flop's asynchronous reset | A two-flop reset synchroniser inside pigota_ctrl |
+
+## 20. Noise, rejection and swing testbenches
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The kit resistors' integrated noise read 3.8e-5 V against components of about 1e-7 V | ngspice's integrated noise plot gives devices loaded as compiled Verilog-A another source's total | The deck integrates the per-device spectra itself |
+| No per-device noise vectors | They appear only when `noise` is given its points-per-summary argument | The deck passes it |
+| Integrated noise 3 % high at 20 points a decade | Coarse grid | 50 points a decade, 0.7 % from a 200-point reference |
+| Hard-coded device names broke on the extracted core | Magic renumbers devices (X9, X46) | The resistors are found by model name in ngspice's netlist listing |
+| PSRR and CMRR of about 200 dB | A circuit without mismatch has no path to the differential output; the figure is numerical noise | The rows are judged on 10 mismatch samples at each corner |
+| The absolute gain error exceeded 0.1 % at every level at slow_hot | The finite loop gain gives about 0.2 % at any level | Swing taken at 0.1 % against the small-signal gain |
+| The first swing deck took 4 min 51 s at one corner | 24 transients at a 0.5 ns step | Steps of 5 and 20 ns and 9 levels, about 1.5 min a corner |
