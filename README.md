@@ -33,14 +33,17 @@ The table gives every row of the specification with its limit, its value at
 the typical corner and its worst value over the four corners (typical,
 slow_hot, slow_cold, fast_cold). The core is drawn (layout/pigota_core.py),
 and every figure comes from its extracted netlist, with the bias block on
-its schematic, in one whole `signoff run signoff/pigota.toml` at commit
-8b6e3ba. signoff's own table says "on the schematic" for these runs because
-the bias block has no layout. The model row compares the Verilog-A model
-(model/pigota.va), with parameters fitted from block runs of the extracted
-core at the same corner, against the extracted core. The datasheet adds the
-project's own rows, the wire capacitances of the drawn core and a table of
-schematic against extracted figures. Power and the gain-of-2 function at
-the typical corner are specified there only.
+its schematic, in the whole `signoff run signoff/pigota.toml` that
+`.ci/run` made on a clean clone of commit b61cfd5. signoff's own table says
+"on the schematic" for these runs because the bias block has no layout. In
+function and modechange the controller's gate netlist drives the modes
+from Icarus through ngspice's d_cosim. The model row compares the
+Verilog-A model (model/pigota.va), with parameters fitted from block runs
+of the extracted core at the same corner, against the extracted core. The
+datasheet (doc/datasheet.md, section 4) gives every row with its least,
+typical and greatest value and the corner of each, including the project's
+own rows on noise, PSRR, CMRR, output swing and READY. Power and the
+gain-of-2 function at the typical corner are specified there only.
 
 | Row | Testbench | Limit | Typical | Worst (corner) | Source |
 |---|---|---|---|---|---|
@@ -59,8 +62,8 @@ the typical corner are specified there only.
 | Start-up from a 1 µs supply ramp | startup | ≤ 5 µs | 1.02 µs | 1.10 µs (slow_hot) | extracted |
 | Verilog-A model against transistors, fast-mode settling | model | ≤ 15 % | 3.9 % | 6.0 % (slow_cold) | model and extracted |
 | Offset sigma, 30 samples (stretch) | offset | ≤ 3 mV | 2.27 mV | typical only | extracted |
-| Recovery after a change to fast mode (stretch) | modechange | ≤ 500 ns | 206 ns | 208 ns (slow_hot) | extracted |
-| Recovery after a change to slow mode (stretch) | modechange | ≤ 500 ns | 338 ns | 400 ns (slow_cold) | extracted |
+| Recovery after a change to fast mode, from MODE (stretch) | modechange | ≤ 500 ns | 253 ns | 257 ns (slow_hot) | extracted |
+| Recovery after a change to slow mode, from MODE (stretch) | modechange | ≤ 500 ns | 387 ns | 439 ns (slow_cold) | extracted |
 
 The drawn core has its own configuration, signoff/pigota_core.toml, which
 gives zero DRC errors, an LVS match and the extracted capacitance of the
@@ -70,8 +73,10 @@ to its wire budget.
 
 The mode controller's figures come from its own benches: 0 failures and 0
 unknown outputs in the Icarus bench and reset test, and after the stock
-OpenROAD flow 6.95 ns of setup slack, 0.10 ns of hold slack and 0 route
-violations (ctrl_sim and ctrl_flow).
+OpenROAD flow 7.02 ns of setup slack, 0.095 ns of hold slack and 0 route
+violations (ctrl_sim and ctrl_flow). In the stage, READY rises 40 to 46 ns
+after 0.1 % settling in every mode change and after a reset pulse
+(modechange, row ready_after_settling).
 
 ## Required tools
 
@@ -110,37 +115,42 @@ Python packages and runs the tests and the whole sign-off.
 | make model | Compiles model/pigota.va with OpenVAF into build/model (also part of `make all`) |
 | make gds | Draws the core into build/gds/pigota_core.gds (also part of `make all`) |
 | make layout-png | Draws the core and its picture, doc/img/pigota_core.png |
-| make size | Runs the sizing loop and writes spice/pigota_sizes.spice and sizing/history.csv |
+| make size | Runs the sizing loop at slow_hot and fast_cold, writes sizing/history.csv and the point's sizes into build/sizing/ |
+| make size-adopt | Copies the loop's sizes into spice/pigota_sizes.spice and redraws the core |
+| make ctrl-netlist | Gate netlist of the mode controller on the kit's cells, as SPICE and as an Icarus image for d_cosim (also part of `make all`) |
+| make sheet | Writes the datasheet's table of section 4 from the last whole run |
 | make design | gm/gds, node-X capacitance and the EA diode current at slow_hot into doc/design_run.txt |
 | make crossings | Short benches at the crossings of the ranges, on the extracted core, into doc/crossings.md |
-| make plots | Datasheet plots at the typical corner into doc/img/ |
+| make plots | Datasheet curves from fresh runs on the extracted core into doc/img/ |
 | make test | Unit tests of the project's scripts |
 | make ctrl | Logic bench and reset test of the mode controller |
 | make ctrl-flow | Stock OpenROAD flow of the mode controller |
 
 ## Sizing
 
-sizing/size.py first sizes the pair, Cc_fast and M6 from the Miller
-relations at the targets (90 MHz unity-gain bandwidth, 85 V/µs
-differential slew rate and 60° phase margin, typical corner, fast mode),
-with the node-X capacitance in the second pole and the RHP zero kept at
-least ten times above the unity-gain frequency. It then retargets with the
-interpolating loop. Each iteration is one evaluation, made of an open-loop
-AC run and a short open-loop step in ngspice. The loop stops at the first
-evaluation whose three figures all reach their targets. After 20
-evaluations without that, it stops, leaves spice/pigota_sizes.spice
-unchanged and exits with status 1. With seed 1 the committed sizes came
-from the second evaluation (sizing/history.csv). The pair is held at its
-lower bound of six fingers, which keeps the tail node above 0.15 V at
-slow_cold and the offset sigma under 3 mV, and the Cc_fast unit at its
-lower bound of 12 µm, which keeps the reset-phase margins with the wire
-loads of the layout, so the bandwidth lands above its target. The slew
-target follows from that Cc and the fixed tail current. At 110 V/µs the
-loop found no point in 20 evaluations.
+sizing/size.py sizes the stage-1 tail, the stage-2 sinks, the Cc_fast unit,
+M6 and the nulling resistor Rz. The Miller relations, with the node-X
+capacitance and the nulling resistor's zero and pole, give a first point
+at the targets, and the interpolating loop then retargets unity-gain
+bandwidth, slew rate and phase margin. Each evaluation runs the open-loop,
+slew and reset-phase benches at slow_hot and fast_cold on the schematic,
+11 ngspice runs on one thread each, and the script picks each figure's
+worst corner. The targets are the goals for the extracted core (65 MHz,
+65 V/µs and 60° in fast mode) divided by the measured ratio of extracted to
+schematic figures. The loop stops when every figure lies within a band of
+10 % above its target and the slow-mode, reset-phase and gain floors hold,
+or after 24 evaluations, and writes the point's sizes into build/sizing/.
+`make size-adopt` copies them into spice/pigota_sizes.spice and redraws the
+core. With seed 1 the loop reached its band at the 16th evaluation, after
+five fitted steps (sizing/history.csv). That point was not adopted,
+because it draws 0.978 mW in fast mode against an aim of 0.8 mW and leaves
+its reset-phase margin on the floor (datasheet, section 7).
 
 The unit tests hold the loop to four cases. An analytic plant with coupled
-power laws must converge within 15 evaluations (seed 1 takes 13). A copy of
-the Miller relations with the Cc root mis-scaled by a factor of 2, made by
-a patch that the test applies, must fail the known answers. The worst-case
-pick is checked with unequal corners in every order, and a garbled, empty,
-failed or missing ngspice log must raise an error.
+power laws must reach the band within 18 evaluations (seed 1 takes 16), and
+a copy of the loop patched to re-apply its start targets instead of its
+fits must fail that test. A copy of the Miller relations with the Cc root
+mis-scaled by a factor of 2, made by a patch that the test applies, must
+give other Cc units than the known answers. The worst-case pick is checked
+with unequal corners in every order, and a garbled, empty, failed or
+missing ngspice log must raise an error.
