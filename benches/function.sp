@@ -15,10 +15,10 @@ IREF   0     IREF  10u
 
 * ---- sequencer --------------------------------------------------------------
 * Rising clock edges at 25 ns + k*50 ns. RST_N is released 10 ns after the
-* first edge, as from the chip's reset synchroniser, and MODE is high from
-* the start, so the controls leave slow mode through (1,1) and reach fast at
-* 375 ns. MODE falls at 1.70 us: CC_SLOW rises at 1.825 us and BIAS_FAST
-* falls at 2.025 us.
+* first edge and passes the controller's reset synchroniser, and MODE is
+* high from the start, so the controls leave slow mode through (1,1) and
+* reach fast at 375 ns. MODE falls at 1.70 us: CC_SLOW rises at 1.825 us and
+* BIAS_FAST falls at 1.925 us.
 VCK    CKS   0     pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
 VRST   RSTS  0     pwl(0 0 35n 0 {35n+edge} {vdd})
 VMODE  MODES 0     pwl(0 {vdd} 1.7u {vdd} {1.7u+edge} 0)

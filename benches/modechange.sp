@@ -20,7 +20,7 @@ IREF   0     IREF  10u
 * Rising clock edges at 25 ns + k*50 ns. RST_N is released 10 ns after the
 * first edge, so the controls reach fast at 375 ns. It is pulsed low for
 * three clocks from tpulse in fast mode, which restarts the start-up count,
-* so READY rises at 9.175 us. Each mode change then steps MODE 2 ns before
+* so READY rises at 9.275 us. Each mode change then steps MODE 2 ns before
 * (tslow1, tfast1) or 2 ns after (tslow2, tfast2) a rising clock edge.
 VCK    CKS   0     pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
 VRST   RSTS  0     pwl(0 0 35n 0 {35n+edge} {vdd} {tpulse} {vdd} {tpulse+edge} 0
