@@ -39,6 +39,7 @@ BENCHES = {
     "cmloop_slow":   ["pm_deg", "pm_reset_deg"],
     "settle_fast":   ["settle_ns"],
     "function":      ["gain_err_pct"],
+    "modechange":    ["ready_margin_ns", "to_slow_ns", "to_fast_ns"],
     "startup_unity": ["settle_us"],
 }
 
