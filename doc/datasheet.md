@@ -480,16 +480,17 @@ point in band into spice/pigota_sizes.spice and redraws the core.
 
 ## 8. Crossings
 
-The shortest benches, function and settle_fast among them, were run once on
-the extracted core at the crossings of the ranges, outside CI, by
-`make crossings` (doc/crossings.md, commit 8b6e3ba with only documents
-changed). The crossings are fs and sf at 1.08 V and −20 °C, ff at 1.08 V
-and 85 °C, ss at 1.32 V and −20 °C, ss hot with bcs passives and ff cold
-with wcs passives. Every row held at every crossing. The lowest figures
-were 56.6° of fast-mode reset-phase CM margin (ff at 1.08 V and 85 °C),
-65.7° of fast-mode reset-phase margin (ss hot with bcs passives), 65.1 dB
-of fast-mode gain (ss hot with bcs passives), 0.239 % of gain error (ss hot
-with bcs passives) and 52.7 ns of settling (sf cold at 1.08 V).
+The shortest benches, function, modechange and settle_fast among them,
+were run once on the extracted core at the crossings of the ranges, outside
+CI, by `make crossings` (doc/crossings.md, commit 071db79, 7 min 51 s). The
+crossings are fs and sf at 1.08 V and −20 °C, ff at 1.08 V and 85 °C, ss at
+1.32 V and −20 °C, ss hot with bcs passives and ff cold with wcs passives.
+Every row held at every crossing. The lowest figures were 56.6° of
+fast-mode reset-phase CM margin (ff at 1.08 V and 85 °C), 65.7° of
+fast-mode reset-phase margin, 65.1 dB of fast-mode gain and 0.239 % of gain
+error (ss hot with bcs passives), 52.7 ns of settling (sf cold at 1.08 V),
+401 ns from MODE to settling in slow mode (ss hot with bcs passives) and
+42.0 ns from settling to READY (sf cold at 1.08 V).
 
 ## 9. Behavioural model
 
@@ -605,6 +606,5 @@ The following were not run or not built: the kit's density and antenna
 rules, the own measurement of the kit's wide-line spacing rule (signoff's
 DRC measures it, and the project copies none of signoff's checks), the
 controller's supply current, the gate netlist as transistors in CI (it ran
-once, function at slow_cold), `make crossings` since the controller entered
-the stage (doc/crossings.md is from 8b6e3ba) and `make design` since the
-estimated loads left the schematic. The bias block has no layout.
+once, function at slow_cold) and `make design` since the estimated loads
+left the schematic. The bias block has no layout.
