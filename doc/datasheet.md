@@ -108,8 +108,9 @@ error amplifier steer more than twice the sense-side current into its
 reference side, and pulls both X nodes down through two small NMOS devices
 until the outputs rise. In steady operation the detector's output sits at
 about 50 mV and the pull-downs are off. At a change from slow to fast mode
-the output common mode dips by up to 118 mV for a few nanoseconds
-(fast_cold), and the detector then fires briefly; the recovery figures of
+the output common mode dips for a few nanoseconds (by up to 118 mV at
+fast_cold in a run before the controller entered the stage, not measured
+since), and the detector then fires briefly. The recovery figures of
 section 4 include this.
 
 ## 4. Electrical characteristics
