@@ -23,28 +23,10 @@ IREF   0     IREF  10u
 * ---- sequencer --------------------------------------------------------------
 * As in function.sp for the first case. MODE rises again at tcase, so the
 * controls return to fast through (1,1) while the stage is in reset.
-VCK    CKS   0     pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
 VRST   RSTS  0     pwl(0 0 35n 0 {35n+edge} {vdd})
 VMODE  MODES 0     pwl(0 {vdd} 1.7u {vdd} {1.7u+edge} 0 {tcase} 0 {tcase+edge} {vdd}
 +                      {tcase+1.7u} {vdd} {tcase+1.7u+edge} 0)
-XRCK   CKS   CLK   VSS   rppd w=1u l=3.6u
-XRRST  RSTS  RSTN  VSS   rppd w=1u l=3.6u
-XRMODE MODES MODE  VSS   rppd w=1u l=3.6u
-
-* pigota_ctrl's gate netlist runs in Icarus, on the amplifier's supply level.
-* d_cosim holds its outputs at 0 in the operating point, before Icarus has
-* run, so the wrapper inverts cc_slow and ctrl_out_b inverts it back, and the
-* operating point sees the reset state. The 0.3 ns delay stands for the
-* flip-flops' clock-to-output time, which the kit's Verilog leaves out. The
-* controls reach BF and CS through the stage's kit resistors from GF and GS.
-ASENSE [CLK RSTN MODE] [clk_d rst_n_d mode_d] ctrl_in
-ACTRL  [clk_d rst_n_d mode_d] [bias_fast_d cc_slow_b_d ready_d] ctrl
-AOUT   [bias_fast_d ready_d] [GF READY] ctrl_out
-AOUTB  [cc_slow_b_d] [GS] ctrl_out_b
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/pigota_ctrl_cosim.vvp"] delay=0.3n
-.model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
-.model ctrl_out_b dac_bridge out_low={vdd} out_high=0 t_rise=0.2n t_fall=0.2n
+.include ctrl.inc
 
 * ---- stage sequence ---------------------------------------------------------
 * each case as function.sp: fast reset to 0.5 us, zero, +vin at 0.8 us,

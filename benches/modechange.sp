@@ -17,34 +17,16 @@ VOCM   VOCM  0     0.6
 IREF   0     IREF  10u
 
 * ---- sequencer --------------------------------------------------------------
-* Rising clock edges at 25 ns + k*50 ns. RST_N is released 10 ns after the
-* first edge, so the controls reach fast at 375 ns. It is pulsed low for
-* three clocks from tpulse in fast mode, which restarts the start-up count,
-* so READY rises at 9.275 us. Each mode change then steps MODE 2 ns before
-* (tslow1, tfast1) or 2 ns after (tslow2, tfast2) a rising clock edge.
-VCK    CKS   0     pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
+* RST_N is released 10 ns after the first clock edge, so the controls
+* reach fast at 375 ns. It is pulsed low for three clocks from tpulse in
+* fast mode, which restarts the start-up count, so READY rises at 9.275 us.
+* Each mode change then steps MODE 2 ns before (tslow1, tfast1) or 2 ns
+* after (tslow2, tfast2) a rising clock edge.
 VRST   RSTS  0     pwl(0 0 35n 0 {35n+edge} {vdd} {tpulse} {vdd} {tpulse+edge} 0
 +                      {trelease} 0 {trelease+edge} {vdd})
 VMODE  MODES 0     pwl(0 {vdd} {tslow1} {vdd} {tslow1+edge} 0 {tfast1} 0 {tfast1+edge} {vdd}
 +                      {tslow2} {vdd} {tslow2+edge} 0 {tfast2} 0 {tfast2+edge} {vdd})
-XRCK   CKS   CLK   VSS   rppd w=1u l=3.6u
-XRRST  RSTS  RSTN  VSS   rppd w=1u l=3.6u
-XRMODE MODES MODE  VSS   rppd w=1u l=3.6u
-
-* pigota_ctrl's gate netlist runs in Icarus, on the amplifier's supply level.
-* d_cosim holds its outputs at 0 in the operating point, before Icarus has
-* run, so the wrapper inverts cc_slow and ctrl_out_b inverts it back, and the
-* operating point sees the reset state. The 0.3 ns delay stands for the
-* flip-flops' clock-to-output time, which the kit's Verilog leaves out. The
-* controls reach BF and CS through the stage's kit resistors from GF and GS.
-ASENSE [CLK RSTN MODE] [clk_d rst_n_d mode_d] ctrl_in
-ACTRL  [clk_d rst_n_d mode_d] [bias_fast_d cc_slow_b_d ready_d] ctrl
-AOUT   [bias_fast_d ready_d] [GF READY] ctrl_out
-AOUTB  [cc_slow_b_d] [GS] ctrl_out_b
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/pigota_ctrl_cosim.vvp"] delay=0.3n
-.model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
-.model ctrl_out_b dac_bridge out_low={vdd} out_high=0 t_rise=0.2n t_fall=0.2n
+.include ctrl.inc
 
 * ---- stage ------------------------------------------------------------------
 * reset released at 100 ns, then 0.25 V differential in, 0.5 V out
