@@ -417,27 +417,30 @@ corner was plotted.
 
 The amplifier is characterised in a capacitive gain-of-2 stage with Cs of
 1.0 pF and Cf of 0.5 pF from one 0.5 pF cmim unit, 1.5 pF of cmim on each
-output, inputs through kit rppd resistors with 0.5 ns edges and sg13_lv
-reset switches. In reset each input is joined to its opposite output,
-across Cf, so the amplifier runs in unity feedback and its offset is stored
-on Cs; the input common mode is then the output common mode. Each reset
-switch is a T-switch of two transmission gates in series (16 µm NMOS and
-32 µm PMOS each), whose middle node is held at VOCM while it is open. The
-gates are wide because in reset they sit inside the loop with Cs behind
-them. The reset-phase rows of section 4 cover the differential and
-common-mode loops in that state.
+output, inputs through kit rppd resistors of 1 µm by 3.6 µm (about 1 kΩ at
+typical) with 0.5 ns edges, and sg13_lv reset switches. The settling
+figures of section 4 hold for this source. A larger source resistance adds
+its own time constant with Cs to the settling time. In reset each input is
+joined to its opposite output, across Cf, so the amplifier runs in unity
+feedback and its offset is stored on Cs; the input common mode is then the
+output common mode. Each reset switch is a T-switch of two transmission
+gates in series (16 µm NMOS and 32 µm PMOS each), whose middle node is held
+at VOCM while it is open. The gates are wide because in reset they sit
+inside the loop with Cs behind them. The reset-phase rows of section 4
+cover the differential and common-mode loops in that state.
 
 A single transmission gate must not be used. While an overload holds an
-output at a rail, the gate's NMOS or PMOS sees zero gate-source voltage
-and leaks from the summing node into the output, which left 0.90 mV of
-error at typical after a 1 µs overload of 1.0 V, until the next reset.
-With the T-switch the summing node loses charge only through the gate of
-the input pair, which the X clamps of section 6.1 keep small. After a 1 µs
-overload of 1.0 V differential, twice the full scale, followed by 0.25 V,
-the held output lies within 0.147 mV of its value without the overload
-(slow_hot; 0.106 mV at typical), and the first sample after the next reset
-shows no difference from the sample without the overload (0 % printed at
-every corner; overload, rows overload_held and overload_sample).
+output at a rail, the gate's NMOS or PMOS sees zero gate-source voltage and
+leaks from the summing node into the output, which left 0.90 mV of error at
+typical after a 1 µs overload of 1.0 V, until the next reset. With the
+T-switch the summing node loses charge only through the gate of the input
+pair, which the X clamps of section 6.1 keep small. After a 1 µs overload
+of 1.0 V differential at the input, twice the full scale, followed by
+0.25 V, the held output lies within 0.147 mV of its value without the
+overload (slow_hot; 0.106 mV at typical), and the first sample after the
+next reset shows no difference from the sample without the overload (0 %
+printed at every corner; overload, rows overload_held and
+overload_sample).
 
 VOCM must be a low-impedance 0.6 V reference. IREF must be 10 µA from a
 source that follows the supply ramp. The two controls must follow the order
