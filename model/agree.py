@@ -227,6 +227,13 @@ def main():
         transistor = settle(work, "settle_transistor", "fast", [f".include {TOP}"])
         model = settle(work, "settle_model", "fast", model_dut)
         error = fit.settle_error_pct(model["settle_ns"], transistor["settle_ns"])
+
+        # model as it ships: a card that sets nothing leaves every default
+        shipped_card = work / "pigota_shipped.spice"
+        shipped_card.write_text(".model pigota_fit pigota\n")
+        shipped = settle(work, "settle_shipped", "fast", [f".include {shipped_card}", f".include {WRAPPER}"])
+        error_shipped = fit.settle_error_pct(shipped["settle_ns"], transistor["settle_ns"])
+
         transistor_slow = settle(work, "settle_slow_transistor", "slow", [f".include {TOP}"])
         model_slow = settle(work, "settle_slow_model", "slow", model_dut)
         error_slow = fit.settle_error_pct(model_slow["settle_ns"], transistor_slow["settle_ns"])
@@ -245,6 +252,8 @@ def main():
         "model_settle_ns":      model["settle_ns"],
         "transistor_vod_final": transistor["vod_final"],
         "model_vod_final":      model["vod_final"],
+        "shipped_settle_err_pct":     error_shipped,
+        "shipped_settle_ns":          shipped["settle_ns"],
         "slow_settle_err_pct":        error_slow,
         "transistor_slow_settle_ns":  transistor_slow["settle_ns"],
         "model_slow_settle_ns":       model_slow["settle_ns"],
