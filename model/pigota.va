@@ -9,22 +9,22 @@ module pigota(vdd, vss, inp, inn, outp, outn, vocm, iref, mode);
     electrical vdd, vss, inp, inn, outp, outn, vocm, iref, mode;
     electrical first, second;
 
-    // Defaults are the typical-corner fit on the schematic. The model
-    // testbench writes each corner's own fit into a model card.
+    // Defaults are the model testbench's typical-corner fit of the
+    // extracted IP. Every other corner needs its own card from that fit.
 
     // ---- fast mode ---------------------------------------------------------
-    parameter real gain_fast = 4281      from (1:inf);   // DC differential gain, V/V
-    parameter real fp1_fast  = 31.96e3   from (0:inf);   // dominant pole, Hz
-    parameter real fp2_fast  = 338.9e6   from (0:inf);   // second pole, Hz
-    parameter real slew_fast = 123.7e6   from (0:inf);   // differential slew rate, V/s
-    parameter real cin_fast  = 49.3e-15  from [0:inf);   // input capacitance per pin, F
+    parameter real gain_fast = 4168      from (1:inf);   // DC differential gain, V/V
+    parameter real fp1_fast  = 24.96e3   from (0:inf);   // dominant pole, Hz
+    parameter real fp2_fast  = 12.04e9   from (0:inf);   // second pole, Hz
+    parameter real slew_fast = 93.38e6   from (0:inf);   // differential slew rate, V/s
+    parameter real cin_fast  = 53.13e-15 from [0:inf);   // input capacitance per pin, F
 
     // ---- slow mode ---------------------------------------------------------
-    parameter real gain_slow = 5800      from (1:inf);   // V/V
-    parameter real fp1_slow  = 2.572e3   from (0:inf);   // Hz
-    parameter real fp2_slow  = 57.98e6   from (0:inf);   // Hz
-    parameter real slew_slow = 9.522e6   from (0:inf);   // V/s
-    parameter real cin_slow  = 38.45e-15 from [0:inf);   // F
+    parameter real gain_slow = 5817      from (1:inf);   // V/V
+    parameter real fp1_slow  = 2.226e3   from (0:inf);   // Hz
+    parameter real fp2_slow  = 47.06e6   from (0:inf);   // Hz
+    parameter real slew_slow = 8.190e6   from (0:inf);   // V/s
+    parameter real cin_slow  = 42.51e-15 from [0:inf);   // F
 
     // ---- terminals ---------------------------------------------------------
     parameter real rout  = 10            from (0:inf);   // output resistance per pin, ohm
