@@ -249,3 +249,7 @@ listed in signoff/pending.
 |      | bias gives IB1 to IB3 from the left and    |          | heights                                     |                                          |
 |      | the core takes them IB3 to IB1             |          |                                             |                                          |
 +------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| D9   | The model as it ships settles the          | medium   | Defaults are the typical fit of the         | row model_agree_shipped at typical       |
+|      | fast-mode stage in 32.4 ns against 46.3 ns |          | extracted IP                                |                                          |
+|      | extracted at typical (30 %)                |          |                                             |                                          |
++------+--------------------------------------------+----------+---------------------------------------------+------------------------------------------+

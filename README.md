@@ -38,7 +38,10 @@ clone of commit 1e6c105. In function and modechange the controller's gate
 netlist drives the modes from Icarus through ngspice's d_cosim. The model
 row compares the Verilog-A model (model/pigota.va), with parameters fitted
 from block runs of the extracted IP at the same corner, against the
-extracted IP. The datasheet (doc/datasheet.md, section 4) gives every row
+extracted IP. The model's built-in parameters are the typical-corner fit,
+and without a card it settles within 3.95 % of the extracted IP at typical
+(row model_agree_shipped, whole run at 545e884). Other corners need the
+card of datasheet section 9. The datasheet (doc/datasheet.md, section 4) gives every row
 with its least, typical and greatest value and the corner of each,
 including the project's own rows on noise, PSRR, CMRR, output swing,
 READY, overload and start-up. Power and the gain-of-2 function at the

@@ -337,3 +337,9 @@ testbenches: an overload, slow supply ramps and the operating point.
 | Ten testbenches reached their operating point only through ngspice's transient fallback | AP and AN in the open-loop, CM-loop and noise benches hung on leakage below gmin. In the stage and reset-loop benches the IP has a second DC state with both outputs at 0 V, and the start-up detector that removes it folds the paths of gmin and source stepping: with ST shorted to VSS, gmin stepping converges, onto that zero state | Attempt 1, ngspice's iteration limit raised to 300, 1000 and 3000: no change. Attempt 2, AP and AN get 10 Gohm to VOCM: the open-loop, CM-loop and noise benches converge by gmin stepping at every corner, extracted. Attempt 3, nodesets on eleven nodes from the IP's own bias (X, VCMFB, ST, VCN, VCP, XR, VM, IREF): clean on the schematic, but on the extracted IP the same operating points fell back as without them, and one mismatch sample's fallback then failed outright, so they were taken out. The whole solution given as nodesets converges directly, but no single set is close enough for every bench, mode and corner. Open |
 | The controller's reset left BIAS_FAST unknown at power-on until the second clock edge, in the first version that dropped it from a synchronised reset | A flip-flop without an asynchronous reset cannot both keep its value with a stopped clock and be known at power-on | The reset raises both controls at once, and BIAS_FAST falls after the release and the overlap, so every output is known |
 | The held error after an overload is 0.835 mV at ff, 1.08 V and 85 °C, outside the locked corners, against 0.25 mV | At that crossing VBP - VTN is about 0.25 V, so the clamp lets X fall to 0.21 V, and the pair's gate current grows with temperature | Clamps of 4 and 8 µm give 0.699 and 0.555 mV on the schematic, not enough for their capacitance on X; listed as open |
+
+## 23. Behavioural model as it ships
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The model with its built-in parameters settled the fast-mode stage in 32.37 ns against the extracted IP's 46.26 ns at typical (30.04 %), while every fitted card agreed within 8.04 % | The defaults came from an early fit on the schematic and were never refitted after the layout, and the model testbench only ever simulated its own fitted card | The model testbench also runs the model with no parameter set (row model_agree_shipped at typical), and the defaults are the typical fit of the extracted IP: 3.95 % |
